@@ -4,8 +4,10 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+RTL := $(wildcard rtl/*.sv)
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 
@@ -17,7 +19,28 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; exit 1; }
 
+# calibration logic for ngspice d_cosim (ivlng)
+logic: build/logic/laktrim_cal.vvp
+
+build/logic/laktrim_cal.vvp: $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $(RTL)
+
+# block benches run outside signoff, so $ROOT is put in here
+blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
+
+build/blocks/%.log: benches/blocks/%.sp all
+	@mkdir -p build/blocks/$*
+	cp benches/blocks/spiceinit build/blocks/$*/.spiceinit
+	sed 's|\$$ROOT|$(CURDIR)|g' $< > build/blocks/$*/run.sp
+	cd build/blocks/$* && ngspice -b run.sp > ../$*.log 2>&1 || { tail -20 ../$*.log; exit 1; }
+	@! grep -qiE '^error|fatal|timestep too small' $@ || { grep -iE '^error|fatal|timestep too small' $@; exit 1; }
+	@grep ' = ' $@ | grep -v '^ *[a-z]*(' || true
+
+test:
+	tclsh tests/run.tcl
+
 clean:
 	rm -rf build
 
-.PHONY: all netlists clean
+.PHONY: all netlists logic blocks test clean
