@@ -1,0 +1,43 @@
+# types out input_pair.sch: run from the project root with
+#   tclsh cells/input_pair.tcl
+source [file join [file dirname [info script]] .. scripts schematic.tcl]
+
+set units 32
+
+schematic::start "input_pair: typed out by cells/input_pair.tcl, edit that script"
+
+schematic::port iopin -400 -300 c1
+schematic::port iopin -400 -270 c2
+schematic::port iopin -400 -240 inp
+schematic::port iopin -400 -210 inn
+schematic::port iopin -400 -180 e1
+schematic::port iopin -400 -150 e2
+schematic::port iopin -400 -120 ce
+schematic::port iopin -400 -90 vss
+
+# pair units, one kit instance each
+schematic::text 0 -60 "32 separate Nx=1 units a side: the kit draws one 10 % area spread per instance, so the offset sigma falls as 1/sqrt(32)"
+for {set unit 0} {$unit < $units} {incr unit} {
+    set x [expr {120 * ($unit % 16)}]
+    set y [expr {150 * ($unit / 16)}]
+    schematic::npn Q1_$unit $x $y {c1 inp e1 vss} ""
+    schematic::npn Q2_$unit $x [expr {$y + 400}] {c2 inn e2 vss} ""
+}
+
+# degeneration with centre tap
+schematic::rsil RD1 0 900 {e1 ce} 4e-6 10.45e-6 vss "half of R_D, 20.5 ohm: one trim step is R_D times the bit 0 current"
+schematic::rsil RD2 400 900 {ce e2} 4e-6 10.45e-6 vss "other half, same geometry so that ce is the centre"
+
+# overload clamps
+schematic::npn QC1 900 900 {c1 c1 e1 vss} "diode clamp: c1 discharges into e1 when an overload falls quickly, so VCE stays below 1 V"
+schematic::npn QC2 1400 900 {c2 c2 e2 vss} "same clamp for c2"
+
+# wiring estimates
+schematic::wire_load CW1 0 1150 {e1 vss} 60f "emitter rail across 32 units"
+schematic::wire_load CW2 300 1150 {e2 vss} 60f "emitter rail across 32 units"
+schematic::wire_load CW3 600 1150 {c1 vss} 60f "collector rail across 32 units"
+schematic::wire_load CW4 900 1150 {c2 vss} 60f "collector rail across 32 units"
+schematic::wire_load CW5 1200 1150 {inp vss} 40f "base rail"
+schematic::wire_load CW6 1500 1150 {inn vss} 40f "base rail"
+
+schematic::write [file join [file dirname [info script]] input_pair.sch]
