@@ -106,12 +106,12 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=pw}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=vsw}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 lab=vdd}
 T {x16: trim master current, 32 x I0} 1160 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPCT l=2u w=45.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPCT l=2u w=40.7u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l62 lab=pw}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l63 lab=nct}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l64 lab=vdd}
-T {x4.52: CMFB tail equal to two load replicas at balance, set by simulation} 1460 545 0 0 0.2 0.2 {}
+T {x4.07: CMFB tail equal to two load replicas at balance, set by simulation} 1460 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 750 0 0 {name=QW2A model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l65 lab=wc}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l66 lab=vbw}

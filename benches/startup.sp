@@ -1,0 +1,48 @@
+laktrim start-up from the supply ramp
+.include $ROOT/cells/laktrim_core.spice
+
+* vdd first, then vddd, vcm and iref within 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 0.3u 0 1.3u {vddd})
+vcm vcm_src 0 pwl(0 0 0.6u 0 1.6u 2.0)
+rcm vcm_src vcm 100
+iref 0 iref pwl(0 0 1u 0 2u 20u)
+
+* logic in reset: code at mid-scale, half step on e2
+vlow low 0 0
+xb_cal cal low vddd 0 sg13g2_buf_1
+xb_rst amp_rst low vddd 0 sg13g2_buf_1
+xb_stb strobe low vddd 0 sg13g2_buf_1
+xb_t0 t0 low vddd 0 sg13g2_buf_1
+xb_t1 t1 low vddd 0 sg13g2_buf_1
+xb_t2 t2 low vddd 0 sg13g2_buf_1
+xb_t3 t3 low vddd 0 sg13g2_buf_1
+xb_t4 t4 low vddd 0 sg13g2_buf_1
+xb_t5 t5 vddd vddd 0 sg13g2_buf_1
+xb_half half low vddd 0 sg13g2_buf_1
+xdec_load dec_buf decision vddd 0 sg13g2_buf_1
+
+xdut vdd vddd 0 inp inn outp outn vcm iref
++ cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
+
+* unity-gain loop through the source resistors
+rfp outn inp 1k
+rfn outp inn 1k
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save vdd outp outn vcm
++ @q.xdut.xtrim.xq0.qnpn13g2[ic] @q.xdut.xtrim.xq1.qnpn13g2[ic] @q.xdut.xtrim.xq2.qnpn13g2[ic]
++ @q.xdut.xtrim.xq3.qnpn13g2[ic] @q.xdut.xtrim.xq4.qnpn13g2[ic] @q.xdut.xtrim.xq5.qnpn13g2[ic]
++ @q.xdut.xtrim.xqh.qnpn13g2[ic]
+tran 5n 8u 0 2n
+let itail = @q.xdut.xtrim.xq0.qnpn13g2[ic] + @q.xdut.xtrim.xq1.qnpn13g2[ic]
++ + @q.xdut.xtrim.xq2.qnpn13g2[ic] + @q.xdut.xtrim.xq3.qnpn13g2[ic]
++ + @q.xdut.xtrim.xq4.qnpn13g2[ic] + @q.xdut.xtrim.xq5.qnpn13g2[ic]
++ + @q.xdut.xtrim.xqh.qnpn13g2[ic]
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vdd outp outn vcm itail
+.endc
+.end
