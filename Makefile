@@ -35,7 +35,7 @@ build/blocks/%.log: benches/blocks/%.sp all
 	sed 's|\$$ROOT|$(CURDIR)|g' $< > build/blocks/$*/run.sp
 	cd build/blocks/$* && ngspice -b run.sp > ../$*.log 2>&1 || { tail -20 ../$*.log; exit 1; }
 	@! grep -qiE '^error|fatal|timestep too small' $@ || { grep -iE '^error|fatal|timestep too small' $@; exit 1; }
-	@grep ' = ' $@ | grep -v '^ *[a-z]*(' || true
+	@grep -E '^[a-z_0-9]+ = [-+0-9.eE]+$$' $@ || true
 
 test:
 	tclsh tests/run.tcl
