@@ -1,46 +1,5 @@
 laktrim trim search on the transistors with ideal-sign decisions
-.include $ROOT/cells/laktrim_core.spice
-
-* search state, changed by alterparam between operating points
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 half=0 cal=1 rfb=1e12
-
-* supplies and references
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vcm vcm_src 0 2.0
-rcm vcm_src vcm 100
-iref 0 iref 20u
-
-* logic inputs through kit buffers
-vcal cal_in 0 {cal*vddd}
-vt0 t0_in 0 {b0*vddd}
-vt1 t1_in 0 {b1*vddd}
-vt2 t2_in 0 {b2*vddd}
-vt3 t3_in 0 {b3*vddd}
-vt4 t4_in 0 {b4*vddd}
-vt5 t5_in 0 {b5*vddd}
-vhalf half_in 0 {half*vddd}
-vlow low 0 0
-xb_cal cal cal_in vddd 0 sg13g2_buf_1
-xb_rst amp_rst low vddd 0 sg13g2_buf_1
-xb_stb strobe low vddd 0 sg13g2_buf_1
-xb_t0 t0 t0_in vddd 0 sg13g2_buf_1
-xb_t1 t1 t1_in vddd 0 sg13g2_buf_1
-xb_t2 t2 t2_in vddd 0 sg13g2_buf_1
-xb_t3 t3 t3_in vddd 0 sg13g2_buf_1
-xb_t4 t4 t4_in vddd 0 sg13g2_buf_1
-xb_t5 t5 t5_in vddd 0 sg13g2_buf_1
-xb_half half half_in vddd 0 sg13g2_buf_1
-xdec_load dec_buf decision vddd 0 sg13g2_buf_1
-
-xdut vdd vddd 0 inp inn outp outn vcm iref
-+ cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
-
-* unity-gain loop, open (1e12) during the search
-rfp outn inp {rfb}
-rfn outp inn {rfb}
-cloadp outp 0 2p
-cloadn outn 0 2p
+.include $ROOT/benches/trim_setup.inc
 
 .control
 
@@ -53,77 +12,10 @@ op
 let untrimmed_mv = 1000*(v(inp)-v(inn))
 echo "untrimmed_mv = $&untrimmed_mv"
 
-* search with the inputs shorted and the loop open, MSB first; a bit is
-* cleared when the trimmed offset comes out positive
-alterparam half=0
-alterparam cal=1
-alterparam rfb=1e12
-set code = 0
+.include $ROOT/benches/trim_search.inc
 
-alterparam b5=1
-reset
 op
-if v(outp) > v(outn)
-  alterparam b5=0
-else
-  set code = "$code + 32"
-end
-
-alterparam b4=1
-reset
-op
-if v(outp) > v(outn)
-  alterparam b4=0
-else
-  set code = "$code + 16"
-end
-
-alterparam b3=1
-reset
-op
-if v(outp) > v(outn)
-  alterparam b3=0
-else
-  set code = "$code + 8"
-end
-
-alterparam b2=1
-reset
-op
-if v(outp) > v(outn)
-  alterparam b2=0
-else
-  set code = "$code + 4"
-end
-
-alterparam b1=1
-reset
-op
-if v(outp) > v(outn)
-  alterparam b1=0
-else
-  set code = "$code + 2"
-end
-
-alterparam b0=1
-reset
-op
-if v(outp) > v(outn)
-  alterparam b0=0
-else
-  set code = "$code + 1"
-end
-
-* code held, half step to e1, loop closed
-alterparam half=1
-alterparam cal=0
-alterparam rfb=1k
-reset
-op
-let vid_mv = 1000*(v(inp)-v(inn))
-let offset_mv = abs(vid_mv)
-let code = $code
-echo "code = $&code"
+let offset_mv = abs(1000*(v(inp)-v(inn)))
 echo "offset_mv = $&offset_mv"
 .endc
 .end
