@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-all: netlists logic
+all: netlists logic hbt_probes
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,16 @@ build/logic/laktrim_cal.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $(RTL)
 
+# every HBT of the macro, for the system bench's VCE probe
+TOP_SPICE := cells/laktrim.spice cells/laktrim_core.spice cells/laktrim_logic.spice
+
+hbt_probes: build/bench/hbt_pairs.txt
+
+build/bench/hbt_pairs.txt: scripts/hbt_nodes.tcl $(TOP_SPICE) $(NETLISTS)
+	@mkdir -p build/bench
+	tclsh scripts/hbt_nodes.tcl -top laktrim -prefix xdut -pairs $@ \
+	  -save build/bench/hbt_save.inc $(TOP_SPICE) $(NETLISTS)
+
 # block benches run outside signoff, so $ROOT is put in here
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)
 
@@ -43,4 +53,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlists logic blocks test clean
+.PHONY: all netlists logic hbt_probes blocks test clean

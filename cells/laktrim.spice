@@ -1,6 +1,9 @@
 * laktrim: the macro. The deck that instances it defines the d_cosim model
 * laktrim_cal_image, because only the deck knows where the compiled logic is.
 
+.include laktrim_core.spice
+.include laktrim_logic.spice
+
 .subckt laktrim vdd vddd vss inp inn outp outn vcm iref clk rst_n done
 + trim0 trim1 trim2 trim3 trim4 trim5
 

@@ -17,13 +17,14 @@ acal [clk_d rst_n_d decision_d]
 + [cal_d amp_rst_d strobe_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_on_e1_d done_d]
 + laktrim_cal_image
 
-* back to analog with real edges
+* back to analog with real edges. At 100 ps the transient stalled on the
+* edges that raise cal and amp_rst; 300 ps is still sharp for a stdcell input.
 aoutputs [cal_d amp_rst_d strobe_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d half_on_e1_d done_d]
 + [%vd(cal_a vss) %vd(amp_rst_a vss) %vd(strobe_a vss) %vd(trim0_a vss) %vd(trim1_a vss)
 + %vd(trim2_a vss) %vd(trim3_a vss) %vd(trim4_a vss) %vd(trim5_a vss) %vd(half_on_e1_a vss)
 + %vd(done_a vss)] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
-+ t_rise=100p t_fall=100p
++ t_rise=300p t_fall=300p
 
 * output buffers
 xcal_buf cal cal_a vddd vss sg13g2_buf_2
