@@ -47,10 +47,26 @@ build/blocks/%.log: benches/blocks/%.sp all
 	@! grep -qiE '^error|fatal|timestep too small' $@ || { grep -iE '^error|fatal|timestep too small' $@; exit 1; }
 	@grep -E '^[a-z_0-9]+ = [-+0-9.eE]+$$' $@ || true
 
+# the main job: whole-circuit calibration at typical, no mismatch
+system: all
+	signoff sim signoff/laktrim.toml system --corner tt --samples 0
+
 test:
 	tclsh tests/run.tcl
+
+# the project's tests, then sign-off on every configuration; only the
+# verdict SIGNOFF PASS is a sign-off, OPEN means all that failed is pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
 
-.PHONY: all netlists logic hbt_probes blocks test clean
+.PHONY: all netlists logic hbt_probes blocks system test check clean
