@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, with its cause
+and the fix. Runs are named by the command and the commit they ran at.
+
+Trim bit 1 shorted to the pair emitter
+--------------------------------------
+
+The first sizing netlist named the bit emitters ``e0`` to ``e5``, so bit 1's
+emitter became the pair's emitter node ``e1`` and bit 2's became ``e2``. Code
+2 then gave the same offset as code 0, and the tail read 447 uA instead of
+about 400 uA. The common-mode feedback tail ratio had already been set from
+that wrong tail. The bit nodes are now ``bc0`` to ``bc5`` and ``be0`` to
+``be5``, and the tail ratio was set again (MPCT, 4.07 times the Widlar
+output) until the output common mode sat within 1 mV of vcm in the start-up
+bench at tt and slow_cold.
+
+Output common mode 40 to 60 mV below vcm
+----------------------------------------
+
+With a plain diode load on the error pair, the loop cannot remove a ratio
+error between that diode and the PMOS loads: the load current is fixed by the
+pair, so the error pair must sit unbalanced, and the imbalance divided by its
+gm appears at the output. Two errors added up. The diode saw 0.9 V across it
+while the load saw 0.3 V, and the error pair tail came from iref while the
+OTA tail follows the Widlar cell over temperature. The replica is now one
+finger of MPL under one finger of MPC, so it sees the load's drain voltage,
+and the error pair tail is mirrored from the Widlar output. The error pair is
+40 um wide for gm.
+
+Pair VCE of 0.2 V instead of 0.35 V
+-----------------------------------
+
+The sink under the ce follower was twice the intended width, so the follower
+carried three times the current of its replica and the level shift came out
+0.15 V short. MNLS is now 10 um for 20 uA.
+
+Operating point lost at slow_cold and fast_hot
+----------------------------------------------
+
+The ac bench at slow_cold and the cmfb bench at fast_hot stopped in the
+operating point, after gmin and source stepping, with ngspice reporting NaN
+in the HBT self-heating temperature limiter (Widlar diode QW1). The sign-off
+options now carry ``rshunt=1e12``, a 1 Tohm path to ground at every node
+(2 pA at 2 V), and ``noopiter``, which starts from gmin stepping. Both benches
+then converge at every corner.
+
+Start-up transient stalled at fast_hot
+--------------------------------------
+
+The start-up bench stopped at 1.32 us with a time step of 6e-21 s in QW1,
+while iref was still ramping and the Widlar diode carried almost nothing. A
+2 ns maximum step in the start-up deck carries it through.
+
+Power read 3.7 mW instead of 2.6 mW
+-----------------------------------
+
+The StrongARM's output latch started at its metastable operating point, with
+both outputs near 1.34 V, so the NAND latch and both level_down inputs drew
+shoot-through current. After a real search the latch holds a decision, so the
+power bench fires one strobe at 0.5 us before it measures.
+
+StrongARM offset of 4.5 to 10 mV
+--------------------------------
+
+With the NAND latch on xa and xb directly, the load on each node depended on
+the stored state, which gave more than 1 mV of hysteresis and an offset sigma
+of 4.5 to 10 mV. Two inverters now sit between each latch node and the NAND
+latch, and the weak 1 um tail lengthens the integration, which brought the
+sigma to 1.7 mV (block bench, seeds 1 to 20).
+
+Whole-circuit transient stalled at the first amp_rst
+----------------------------------------------------
+
+The system bench stopped at 5.30 and 5.40 us, 2 ns after the clock edges that
+raise cal and amp_rst and that drop amp_rst, with time steps near 2.5e-21 s.
+The logic's dac_bridge outputs had 100 ps edges into the stdcell buffers. At
+300 ps the run completes. A looser reltol of 1e-3 also completed and gave the
+same offset, but the tolerance was kept.
+
+Drift read zero at the corners
+------------------------------
+
+The first drift bench set the 27 C search temperature with ``option temp``.
+Every ``reset`` in the search restored the corner's own ``.temp``, so the
+search and the 27 C point ran at 0 C (slow_cold) or 100 C (fast_hot), and one
+of the two slopes came out as exactly zero. A ``.temp 27`` line in the deck,
+after the corner's, now holds through every reset.
