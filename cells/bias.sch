@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l41 lab=vbw}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=vbw}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l44 lab=vss}
-T {Widlar input diode} -40 545 0 0 0.2 0.2 {}
+T {Widlar input diode, two units} -40 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MNCW l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l45 lab=pw}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l46 lab=vcb}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 20 720 0 1 {name=l65 lab=wc}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l66 lab=vbw}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l67 lab=we}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l68 lab=vss}
-T {eight units: VT ln(8 x 20 uA / 12 uA) across R_W} -40 795 0 0 0.2 0.2 {}
+T {24 units against 2: VT ln(12 x 20 uA / 12 uA) across R_W, with V_degen 0.56 V at 0 C and fast rsil so that a 4 sigma sample keeps 0.5 V} -40 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 150 750 0 0 {name=QW2B model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 170 720 0 1 {name=l69 lab=wc}
 C {devices/lab_pin.sym} 130 750 0 0 {name=l70 lab=vbw}
@@ -153,11 +153,11 @@ C {devices/lab_pin.sym} 1070 720 0 1 {name=l93 lab=wc}
 C {devices/lab_pin.sym} 1030 750 0 0 {name=l94 lab=vbw}
 C {devices/lab_pin.sym} 1070 780 0 1 {name=l95 lab=we}
 C {devices/lab_pin.sym} 1070 750 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=RW1 w=0.5e-6 l=207e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=RW1 w=0.5e-6 l=240e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l97 lab=we}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l98 lab=rw}
 T {R_W is two trim units, so V_degen is 8 VT ln(ratio), near PTAT and free of the rsil corner} -40 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 1000 0 0 {name=RW2 w=0.5e-6 l=207e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 1000 0 0 {name=RW2 w=0.5e-6 l=240e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 970 0 1 {name=l99 lab=rw}
 C {devices/lab_pin.sym} 300 1030 0 1 {name=l100 lab=vss}
 T {second unit} 260 1045 0 0 0.2 0.2 {}
@@ -198,3 +198,89 @@ C {devices/capa.sym} 1400 1000 0 0 {name=CW2 m=1 value=30f}
 C {devices/lab_pin.sym} 1400 970 0 1 {name=l121 lab=vsw}
 C {devices/lab_pin.sym} 1400 1030 0 1 {name=l122 lab=vss}
 T {master feed into the trim array} 1360 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -300 500 0 0 {name=QW1B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -280 470 0 1 {name=l200 lab=vbw}
+C {devices/lab_pin.sym} -320 500 0 0 {name=l201 lab=vbw}
+C {devices/lab_pin.sym} -280 530 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} -280 500 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 1500 0 0 {name=QW2I model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l204 lab=wc}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l205 lab=vbw}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l206 lab=we}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l207 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 1500 0 0 {name=QW2J model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 170 1470 0 1 {name=l208 lab=wc}
+C {devices/lab_pin.sym} 130 1500 0 0 {name=l209 lab=vbw}
+C {devices/lab_pin.sym} 170 1530 0 1 {name=l210 lab=we}
+C {devices/lab_pin.sym} 170 1500 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 1500 0 0 {name=QW2K model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l212 lab=wc}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l213 lab=vbw}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l214 lab=we}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l215 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 450 1500 0 0 {name=QW2L model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 470 1470 0 1 {name=l216 lab=wc}
+C {devices/lab_pin.sym} 430 1500 0 0 {name=l217 lab=vbw}
+C {devices/lab_pin.sym} 470 1530 0 1 {name=l218 lab=we}
+C {devices/lab_pin.sym} 470 1500 0 1 {name=l219 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QW2M model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 1470 0 1 {name=l220 lab=wc}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l221 lab=vbw}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l222 lab=we}
+C {devices/lab_pin.sym} 620 1500 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 750 1500 0 0 {name=QW2N model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 770 1470 0 1 {name=l224 lab=wc}
+C {devices/lab_pin.sym} 730 1500 0 0 {name=l225 lab=vbw}
+C {devices/lab_pin.sym} 770 1530 0 1 {name=l226 lab=we}
+C {devices/lab_pin.sym} 770 1500 0 1 {name=l227 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 1500 0 0 {name=QW2O model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 1470 0 1 {name=l228 lab=wc}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l229 lab=vbw}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l230 lab=we}
+C {devices/lab_pin.sym} 920 1500 0 1 {name=l231 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1050 1500 0 0 {name=QW2P model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1070 1470 0 1 {name=l232 lab=wc}
+C {devices/lab_pin.sym} 1030 1500 0 0 {name=l233 lab=vbw}
+C {devices/lab_pin.sym} 1070 1530 0 1 {name=l234 lab=we}
+C {devices/lab_pin.sym} 1070 1500 0 1 {name=l235 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 1650 0 0 {name=QW2Q model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 1620 0 1 {name=l236 lab=wc}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l237 lab=vbw}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l238 lab=we}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l239 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 1650 0 0 {name=QW2R model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 170 1620 0 1 {name=l240 lab=wc}
+C {devices/lab_pin.sym} 130 1650 0 0 {name=l241 lab=vbw}
+C {devices/lab_pin.sym} 170 1680 0 1 {name=l242 lab=we}
+C {devices/lab_pin.sym} 170 1650 0 1 {name=l243 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 1650 0 0 {name=QW2S model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 1620 0 1 {name=l244 lab=wc}
+C {devices/lab_pin.sym} 280 1650 0 0 {name=l245 lab=vbw}
+C {devices/lab_pin.sym} 320 1680 0 1 {name=l246 lab=we}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l247 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 450 1650 0 0 {name=QW2T model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 470 1620 0 1 {name=l248 lab=wc}
+C {devices/lab_pin.sym} 430 1650 0 0 {name=l249 lab=vbw}
+C {devices/lab_pin.sym} 470 1680 0 1 {name=l250 lab=we}
+C {devices/lab_pin.sym} 470 1650 0 1 {name=l251 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 1650 0 0 {name=QW2U model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 1620 0 1 {name=l252 lab=wc}
+C {devices/lab_pin.sym} 580 1650 0 0 {name=l253 lab=vbw}
+C {devices/lab_pin.sym} 620 1680 0 1 {name=l254 lab=we}
+C {devices/lab_pin.sym} 620 1650 0 1 {name=l255 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 750 1650 0 0 {name=QW2V model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 770 1620 0 1 {name=l256 lab=wc}
+C {devices/lab_pin.sym} 730 1650 0 0 {name=l257 lab=vbw}
+C {devices/lab_pin.sym} 770 1680 0 1 {name=l258 lab=we}
+C {devices/lab_pin.sym} 770 1650 0 1 {name=l259 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 1650 0 0 {name=QW2W model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 1620 0 1 {name=l260 lab=wc}
+C {devices/lab_pin.sym} 880 1650 0 0 {name=l261 lab=vbw}
+C {devices/lab_pin.sym} 920 1680 0 1 {name=l262 lab=we}
+C {devices/lab_pin.sym} 920 1650 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1050 1650 0 0 {name=QW2X model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1070 1620 0 1 {name=l264 lab=wc}
+C {devices/lab_pin.sym} 1030 1650 0 0 {name=l265 lab=vbw}
+C {devices/lab_pin.sym} 1070 1680 0 1 {name=l266 lab=we}
+C {devices/lab_pin.sym} 1070 1650 0 1 {name=l267 lab=vss}
+T {Widlar output units, continued} -40 1430 0 0 0.2 0.2 {}

@@ -20,8 +20,19 @@ schematic::text 0 -60 "32 separate Nx=1 units a side: the kit draws one 10 % are
 for {set unit 0} {$unit < $units} {incr unit} {
     set x [expr {120 * ($unit % 16)}]
     set y [expr {150 * ($unit / 16)}]
-    schematic::npn Q1_$unit $x $y {c1 inp e1 vss} ""
-    schematic::npn Q2_$unit $x [expr {$y + 400}] {c2 inn e2 vss} ""
+    schematic::npn Q1_$unit $x $y {c1 b1 e1 vss} ""
+    schematic::npn Q2_$unit $x [expr {$y + 400}] {c2 b2 e2 vss} ""
+}
+
+# input protection: the pins may sit anywhere from vss to vdd, so a full-range
+# differential overload would put about 2.9 V of reverse bias on the off
+# side's emitter-base junction; series base resistors limit the current and
+# anti-parallel diodes hold the two bases within one diode drop
+schematic::rppd RB1 -300 600 {inp b1} 2e-6 3.2e-6 vss "about 500 ohm: (3.6 V - 0.85 V) / 1 kohm = 2.8 mA at full overload; adds 2.9 nV/rtHz a side to the input noise"
+schematic::rppd RB2 -300 750 {inn b2} 2e-6 3.2e-6 vss "same geometry as RB1, so base current causes no offset"
+for {set unit 0} {$unit < 4} {incr unit} {
+    schematic::npn QP$unit [expr {2000 + 120 * $unit}] 0 {b1 b1 b2 vss} "clamp b1 above b2: four Nx=1 units share 2.8 mA, 0.7 mA each, below the unit's peak-fT current"
+    schematic::npn QN$unit [expr {2000 + 120 * $unit}] 200 {b2 b2 b1 vss} "clamp b2 above b1, same four units"
 }
 
 # degeneration with centre tap
@@ -37,7 +48,7 @@ schematic::wire_load CW1 0 1150 {e1 vss} 60f "emitter rail across 32 units"
 schematic::wire_load CW2 300 1150 {e2 vss} 60f "emitter rail across 32 units"
 schematic::wire_load CW3 600 1150 {c1 vss} 60f "collector rail across 32 units"
 schematic::wire_load CW4 900 1150 {c2 vss} 60f "collector rail across 32 units"
-schematic::wire_load CW5 1200 1150 {inp vss} 40f "base rail"
-schematic::wire_load CW6 1500 1150 {inn vss} 40f "base rail"
+schematic::wire_load CW5 1200 1150 {b1 vss} 40f "base rail"
+schematic::wire_load CW6 1500 1150 {b2 vss} 40f "base rail"
 
 schematic::write [file join [file dirname [info script]] input_pair.sch]

@@ -2,10 +2,10 @@
 #   tclsh cells/trim_array.tcl
 source [file join [file dirname [info script]] .. scripts schematic.tcl]
 
-# one rsil unit R_u, about 2.86 kohm: 0.55 V of degeneration at the
+# one rsil unit R_u, about 3.3 kohm: 0.64 V of degeneration at the
 # MSB current of 32 x I0 with I0 near 6 uA at 27 C
 set unit_w 0.5e-6
-set unit_l 207e-6
+set unit_l 240e-6
 
 # steering switch widths, bit 0 to 5, then the half step
 set switch_w {2u 2u 2u 4u 8u 16u}

@@ -78,6 +78,11 @@ proc schematic::rsil {name x y nets w l body comment} {
         "w=$w l=$l model=rsil body=$body spiceprefix=X b=0 m=1" $comment
 }
 
+proc schematic::rppd {name x y nets w l body comment} {
+    device sg13g2_pr/rppd.sym two $name $x $y $nets \
+        "w=$w l=$l model=rppd body=$body spiceprefix=X b=0 m=1" $comment
+}
+
 proc schematic::cmim {name x y nets w l comment} {
     device sg13g2_pr/cap_cmim.sym two $name $x $y $nets \
         "model=cap_cmim w=$w l=$l m=1 spiceprefix=X" $comment

@@ -1,0 +1,42 @@
+laktrim input overload over the full pin range, loop open, code held
+.include $ROOT/benches/trim_setup.inc
+
+* each input through 50 ohm: one rises slowly from vss to vdd and falls back
+* in 10 ns while the other stays at vss, then the two swap
+vsp sp 0 pwl(0 0 1u 0 2u {vdd} 3u {vdd} 3.01u 0)
+vsn sn 0 pwl(0 0 4u 0 5u {vdd} 6u {vdd} 6.01u 0)
+rsp sp inp 50
+rsn sn inn 50
+
+.control
+* held state after done, loop open
+alterparam half=1
+alterparam cal=0
+reset
+tran 2n 7u
+
+* reverse bias of the pair's emitter-base junctions (emitter above base) and
+* the spread between the two internal bases, the clamp's own reverse bias
+let rev1 = v(xdut.e1) - v(xdut.xpair.b1)
+let rev2 = v(xdut.e2) - v(xdut.xpair.b2)
+let spread = abs(v(xdut.xpair.b1) - v(xdut.xpair.b2))
+let rev1_max = vecmax(rev1)
+let rev2_max = vecmax(rev2)
+let spread_max = vecmax(spread)
+let worst = vector(3)
+let worst[0] = rev1_max
+let worst[1] = rev2_max
+let worst[2] = spread_max
+let vbe_reverse_max_v = vecmax(worst)
+let pin_ma = 1e3 * abs(vsp#branch)
+let pin_ma2 = 1e3 * abs(vsn#branch)
+let pin_max_ma = vecmax(pin_ma)
+let pin2_max_ma = vecmax(pin_ma2)
+echo "rev1_max = $&rev1_max"
+echo "rev2_max = $&rev2_max"
+echo "spread_max = $&spread_max"
+echo "vbe_reverse_max_v = $&vbe_reverse_max_v"
+echo "inp_ma_max = $&pin_max_ma"
+echo "inn_ma_max = $&pin2_max_ma"
+.endc
+.end
