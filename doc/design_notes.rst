@@ -87,3 +87,26 @@ Every ``reset`` in the search restored the corner's own ``.temp``, so the
 search and the 27 C point ran at 0 C (slow_cold) or 100 C (fast_hot), and one
 of the two slopes came out as exactly zero. A ``.temp 27`` line in the deck,
 after the corner's, now holds through every reset.
+
+Degeneration below 0.5 V at 0 C
+-------------------------------
+
+The first degen bench (``signoff sim signoff/laktrim.toml degen``, 12
+samples) found the smallest source at 0.467 V at fast_hot and 0 C, 10 of 12
+samples under 0.5 V, and at 0.493 V at slow_cold and 0 C. The degeneration
+voltage is a multiple of the Widlar cell's VT ln(M), and 8:1 left only
+0.49 V nominal at 0 C. The cell is now 2 input units against 24 output units,
+each a separate Nx=1 instance so that the area spread averages, and the unit
+resistors are 240 um long. At commit 5d15fbe the smallest source reads 0.534 V at
+fast_hot and 0 C and 0.545 V at slow_cold and 0 C (12 samples each).
+
+Reverse emitter-base bias at full-range overload
+------------------------------------------------
+
+An operating point of the first-cut pair at fast_hot with inp at vdd and inn
+at vss through 50 ohm showed 2.71 V of reverse bias across Q2's emitter-base
+junction and 0.6 mA into the pin. 500 ohm base resistors and anti-parallel
+clamp diodes between the internal bases hold it at 0.57 V, and the bases at
+most 0.79 V apart, at commit 5d15fbe (``signoff sim signoff/laktrim.toml
+overload --corner fast_hot``). The resistors cost noise: 4.40 nV/rtHz at
+tt against 2.09 before, inside the 8 nV/rtHz limit.

@@ -117,3 +117,33 @@ yet, the item stands in signoff/pending.
        (QC1, QC2) discharges the collector, which holds VCE near 0.9 V.
      - system bench fast steps across the supply with the other input low
        (row hbt_vce)
+   * - S2
+     - With inp at vdd and inn at vss, Q1 lifts both emitters to about
+       2.9 V while Q2's base sits at 0 V, so Q2's emitter-base junction is
+       reverse biased by 2.7 V (fast_hot operating point of the unprotected
+       pair).
+     - serious
+     - A 500 ohm rppd resistor in series with each pin and four anti-parallel
+       diode-connected npn13G2 units a direction between the two internal
+       bases hold the bases within one diode drop and limit the pin current
+       to 3.4 mA. Noise rises from 2.1 to 4.4 nV/rtHz, phase margin falls
+       from 84.6 to 77.2 deg at tt.
+     - overload bench (project row vbe_reverse, 0.79 V at fast_hot)
+   * - S3
+     - A source left driving the inputs while done is low is shunted only
+       through the input switches, so part of it reaches the pair and is
+       trimmed in as offset.
+     - serious
+     - Operating rule: both inputs undriven (source disconnected, not only
+       the feedback opened) while done is low; the README's operating
+       conditions state it and the datasheet will. The system bench follows
+       it: its input sources and feedback switches are open until done.
+     - system bench (rows whole_circuit_typical, whole_circuit_corners)
+   * - S4
+     - The 8:1 Widlar cell gave 0.49 V of degeneration at 0 C with no margin
+       for the per-instance area spread or fast rsil.
+     - serious
+     - The Widlar cell is 2 input units against 24 output units, and the
+       trim unit resistor is 240 um long; the smallest source keeps 0.53 V.
+     - degen bench (project row degeneration, 12 samples at 0 and 100 C on
+       every corner)
