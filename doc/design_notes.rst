@@ -110,3 +110,13 @@ clamp diodes between the internal bases hold it at 0.57 V, and the bases at
 most 0.79 V apart, at commit 5d15fbe (``signoff sim signoff/laktrim.toml
 overload --corner fast_hot``). The resistors cost noise: 4.40 nV/rtHz at
 tt against 2.09 before, inside the 8 nV/rtHz limit.
+
+A driven input during calibration is trimmed in
+-----------------------------------------------
+
+An operating point of the core at fast_hot with cal high, the switches on,
+and 20 mV differential through 1 kohm a side at vcm left 4.1 mV across the
+pins, eight times the calibrated-offset limit (a one-off deck made from the
+overload bench at commit c45c62d; not kept as a bench). The switches only
+shunt the pins to vcm, so the fix is the operating rule that both inputs are
+undriven while done is low, which the system bench follows.

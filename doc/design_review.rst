@@ -132,7 +132,8 @@ yet, the item stands in signoff/pending.
    * - S3
      - A source left driving the inputs while done is low is shunted only
        through the input switches, so part of it reaches the pair and is
-       trimmed in as offset.
+       trimmed in as offset: an operating point at fast_hot with cal high
+       and 20 mV through 1 kohm a side left 4.1 mV across the pins.
      - serious
      - Operating rule: both inputs undriven (source disconnected, not only
        the feedback opened) while done is low; the README's operating
