@@ -32,6 +32,46 @@ telemetry ADC.
   laktrim_cal -> level_up (switch rail) -> code and half step
 ```
 
+## Results
+
+Figures from `signoff run signoff/laktrim.toml` at commit 5451e3e, every block
+as a schematic (no layout is extracted yet). Each cell is the worst value at
+that corner; rows with mismatch samples give the worst sample. tt is typical
+process, 3.3 V and 27 C; slow_cold is slow process, 3.0 V and 0 C; fast_hot is
+fast process, 3.6 V and 100 C. The last two rows are the project's own.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| dc_gain | at least 66 dB | 77.0 | 78.3 | 73.3 | met |
+| unity_gain_bandwidth | at least 40 MHz | 122.4 | 106.2 | 121.3 | met |
+| phase_margin | at least 55 deg | 77.2 | 77.1 | 78.4 | met |
+| cmfb_phase_margin | at least 45 deg | 70.5 | 72.0 | 67.8 | met |
+| offset_calibrated (12 samples) | at most 0.5 mV | 0.123 | 0.129 | 0.160 | met |
+| drift_to_cold (8 samples) | at most 4 uV/C | 0.42 | 1.64 | 0.64 | met |
+| drift_to_hot (8 samples) | at most 4 uV/C | 0.57 | 1.81 | 0.72 | met |
+| calibration_cycles | at most 64 cycles | 51 | 51 | 51 | met |
+| power | at most 6.6 mW | 2.59 | not run | not run | met (typical only) |
+| input_noise | at most 8 nV/rtHz | 4.40 | 4.37 | 4.80 | met |
+| offset_sigma_untrimmed (24 samples) | at most 2 mV | 0.873 | not run | not run | met |
+| hbt_vce | at most 1.2 V | 0.873 | 0.936 | 0.755 | met |
+| whole_circuit_typical (3 samples) | at most 0.5 mV | 0.147 | not run | not run | met |
+| whole_circuit_corners | at most 0.5 mV | 0.023 | 0.029 | 0.030 | met |
+| startup | at most 3 us | 1.45 | 2.39 | 1.02 | met |
+| model_ugb_agreement | at most 10 % | not built | | | pending |
+| logic_bench | no failure | not built | | | pending |
+| logic_reset | no unknown output | not built | | | pending |
+| flow_setup_slack | at least 0 ns | not built | | | pending |
+| flow_hold_slack | at least 0 ns | not built | | | pending |
+| flow_route_violations | none | not built | | | pending |
+| degeneration (12 samples at 0 C and 100 C) | at least 0.5 V | 0.552 | 0.545 | 0.536 | met |
+| vbe_reverse | at most 1.0 V | 0.850 | 0.876 | 0.786 | met |
+
+The verdict of that run is SIGNOFF OPEN: every row built is met, and the six
+rows of the model, the logic bench, the reset test and the flow stand in
+signoff/pending with the drawn blocks, the layout and logic faults and the
+datasheet. The main job at tt with no mismatch (`make system`) found code 32
+in 51 cycles and held an offset of 0.023 mV.
+
 ## Ports
 
 | port | direction | level | function |
@@ -56,10 +96,6 @@ offset. Each input pin has about 500 ohm in series and a diode clamp to the
 other input behind it, so a full-range overload draws up to about 3.4 mA. Gates of the hv devices see
 up to 3.6 V at the top of the supply range, above their 3.3 V rating.
 
-## Results
-
-RESULTS_TABLE
-
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on the
@@ -77,7 +113,25 @@ make and the ihp-sg13g2 PDK under `PDK_ROOT`.
 `make blocks` runs the block benches in benches/blocks (StrongARM, level
 shifters, logic in d_cosim); they are design benches and are not part of CI.
 
-CPU_TABLE
+CPU time of one run of each bench at tt with no mismatch, from
+`/usr/bin/time signoff sim signoff/laktrim.toml BENCH --corner tt --samples 0`
+at commit 5451e3e (user seconds; one ngspice thread a run):
+
+| bench | CPU s | what it runs |
+|---|---|---|
+| ac | 3.4 | .ac, differential gain, bandwidth and loop phase margin |
+| cmfb | 2.6 | .ac of the common-mode loop broken at the CMFB output |
+| noise | 3.3 | .noise at 1 MHz |
+| power | 6.4 | 3 us transient in the held state |
+| startup | 18.6 | supply ramp and settling of bias and common mode |
+| trim | 12.1 | search on the transistors with ideal decisions, closed-loop offset |
+| drift | 13.4 | search at 27 C, offset at 0 and 100 C with the code held |
+| degen | 2.6 | operating point of every trim source |
+| overload | 21.9 | 7 us transient of full-range input overload |
+| system | 177.4 | whole circuit with the logic through d_cosim: power-up, calibration, closed-loop offset, overload |
+
+The whole `signoff run` took 7.5 minutes on 8 cores (45.6 CPU minutes), of
+which the six system runs are the largest share.
 
 ## Layout of the project
 
