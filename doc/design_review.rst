@@ -126,9 +126,11 @@ yet, the item stands in signoff/pending.
      - A 500 ohm rppd resistor in series with each pin and four anti-parallel
        diode-connected npn13G2 units a direction between the two internal
        bases hold the bases within one diode drop and limit the pin current
-       to 3.4 mA. Noise rises from 2.1 to 4.4 nV/rtHz, phase margin falls
-       from 84.6 to 77.2 deg at tt.
-     - overload bench (project row vbe_reverse, 0.79 V at fast_hot)
+       to 3.4 mA. At tt, noise rises from 2.1 to 4.4 nV/rtHz and phase
+       margin falls from 84.6 to 77.2 deg (signoff sim at commits 69ffcd4
+       and 5d15fbe).
+     - overload bench (project row vbe_reverse, worst 0.88 V at slow_cold in
+       the signoff run at commit 5451e3e)
    * - S3
      - A source left driving the inputs while done is low is shunted only
        through the input switches, so part of it reaches the pair and is
@@ -145,6 +147,7 @@ yet, the item stands in signoff/pending.
        for the per-instance area spread or fast rsil.
      - serious
      - The Widlar cell is 2 input units against 24 output units, and the
-       trim unit resistor is 240 um long; the smallest source keeps 0.53 V.
+       trim unit resistor is 240 um long; the smallest source keeps 0.536 V
+       (fast_hot at 0 C, signoff run at commit 5451e3e).
      - degen bench (project row degeneration, 12 samples at 0 and 100 C on
        every corner)
