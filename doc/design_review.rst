@@ -54,8 +54,10 @@ yet, the item stands in signoff/pending.
    * - R6
      - The decision error needs a stated latch offset and integration gain.
      - minor
-     - N_amp is 6 (integration gain 2 pi UGB 600 ns, above 400 at the slowest
-       UGB); the StrongARM's offset sigma is 1.7 mV.
+     - N_amp is 6, an integration gain of 2 pi UGB 600 ns: 400 at the
+       slowest UGB, 106 MHz at slow_cold (signoff run at commit 5451e3e).
+       The StrongARM's offset sigma is 1.7 mV, so 3 sigma refers to 13 uV
+       at the input.
      - StrongARM block bench (20 seeds), system bench with mismatch
    * - R7
      - The current budget left out the trim master (32 x I0).
@@ -106,7 +108,8 @@ yet, the item stands in signoff/pending.
      - With the loop closed during the search, the input switches hold the
        outputs at vcm and the decision signal vanishes.
      - minor
-     - The operating conditions require the loop open while done is low.
+     - The operating conditions require both inputs undriven while done is
+       low: the loop open and any source disconnected (see S3).
      - system bench opens its feedback while done is low
    * - S1
      - At fast_hot with inn at 0.5 V, inp falling from 2.8 to 1.5 V in 10 ns
