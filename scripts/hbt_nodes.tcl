@@ -6,16 +6,13 @@ for INST cannot be seen here, so the nets on CELL's own ports are named by
 their port names in CELL. OUT.txt gets one line per HBT (instance collector
 emitter) and OUT.inc the .save lines for those nodes.}
 
+source [file join [file dirname [info script]] measure.tcl]
+
 set kit_cells {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos npn13g2 rsil rhigh rppd cap_cmim}
 
 # logical lines in lower case, comments and continuations resolved
 proc read_lines {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [string tolower [read $channel]]
-    close $channel
+    set text [string tolower [measure::read_file $path]]
 
     set lines {}
     foreach line [split $text \n] {

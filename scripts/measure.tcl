@@ -4,15 +4,21 @@ namespace eval measure {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# names are folded to lower case, because ngspice vector names are not case sensitive
-proc measure::read_table {path} {
-    variable number
+# the whole text of a file, or an error naming it when there is none
+proc measure::read_file {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# names are folded to lower case, because ngspice vector names are not case sensitive
+proc measure::read_table {path} {
+    variable number
+    set text [read_file $path]
 
     set lines {}
     foreach line [split $text \n] {

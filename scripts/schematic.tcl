@@ -73,14 +73,18 @@ proc schematic::npn {name x y nets comment} {
         "model=npn13G2 spiceprefix=X Nx=1" $comment
 }
 
+# a kit resistor: model is rsil, rppd or rhigh, each with its own symbol
+proc schematic::resistor {model name x y nets w l body comment} {
+    device sg13g2_pr/$model.sym two $name $x $y $nets \
+        "w=$w l=$l model=$model body=$body spiceprefix=X b=0 m=1" $comment
+}
+
 proc schematic::rsil {name x y nets w l body comment} {
-    device sg13g2_pr/rsil.sym two $name $x $y $nets \
-        "w=$w l=$l model=rsil body=$body spiceprefix=X b=0 m=1" $comment
+    resistor rsil $name $x $y $nets $w $l $body $comment
 }
 
 proc schematic::rppd {name x y nets w l body comment} {
-    device sg13g2_pr/rppd.sym two $name $x $y $nets \
-        "w=$w l=$l model=rppd body=$body spiceprefix=X b=0 m=1" $comment
+    resistor rppd $name $x $y $nets $w $l $body $comment
 }
 
 proc schematic::cmim {name x y nets w l comment} {

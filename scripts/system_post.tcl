@@ -1,12 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 proc read_pairs {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_file $path]
 
     set pairs {}
     set count 0
