@@ -105,7 +105,7 @@ Reverse emitter-base bias at full-range overload
 
 An operating point of the first-cut pair at fast_hot with inp at vdd and inn
 at vss through 50 ohm showed 2.71 V of reverse bias across Q2's emitter-base
-junction and 0.6 mA into the pin. 500 ohm base resistors and anti-parallel
+junction and 0.6 mA into the pin. 450 ohm base resistors and anti-parallel
 clamp diodes between the internal bases hold it at 0.57 V, and the bases at
 most 0.79 V apart, at commit 5d15fbe (``signoff sim signoff/laktrim.toml
 overload --corner fast_hot``). The resistors cost noise: 4.40 nV/rtHz at

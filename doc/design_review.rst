@@ -126,7 +126,7 @@ yet, the item stands in signoff/pending.
        reverse biased by 2.7 V (fast_hot operating point of the unprotected
        pair).
      - serious
-     - A 500 ohm rppd resistor in series with each pin and four anti-parallel
+     - A 450 ohm rppd resistor in series with each pin and four anti-parallel
        diode-connected npn13G2 units a direction between the two internal
        bases hold the bases within one diode drop and limit the pin current
        to 3.4 mA. At tt, noise rises from 2.1 to 4.4 nV/rtHz and phase

@@ -19,10 +19,10 @@ telemetry ADC.
   outn <------+                       +------> outp      cmfb senses outp/outn
            MNC1  (gates ce+0.35V+Vgs) MNC2                and drives MPL1/MPL2
      c1 ------+   1 uA keep-alive     +------ c2
-  inp -RB- Q1 x32  (clamps QC1/QC2)  Q2 x32 -RB- inn     RB 500 ohm, diode
-                                                           clamp between bases    input_switch shorts
-     e1 ------+--- R_D/2 --ce-- R_D/2 +------ e2           inp/inn to vcm
-              |                       |
+  inp -RB- Q1 x32  (clamps QC1/QC2)  Q2 x32 -RB- inn    input_switch shorts
+     e1 ------+--- R_D/2 --ce-- R_D/2 +------ e2           inp/inn to vcm; RB is
+              |                       |                    450 ohm, with a diode
+              |                       |                    clamp between bases
       +-------+-----------------------+-------+
       | trim_array: bits 0..5 and a half step,|   master QM from iref
       | each steered to e1 or e2, rsil units  |   through a Widlar cell
@@ -92,7 +92,7 @@ vdd rises first, vddd, vcm and iref follow within 1 us, and rst_n stays low
 for 3 us after that. While done is low both inputs must be undriven: the loop
 around the macro open and any signal source disconnected, because the input
 switches only shunt the inputs to vcm and a driven input would be trimmed in as
-offset. Each input pin has about 500 ohm in series and a diode clamp to the
+offset. Each input pin has about 450 ohm in series and a diode clamp to the
 other input behind it, so a full-range overload draws up to about 3.4 mA. Gates of the hv devices see
 up to 3.6 V at the top of the supply range, above their 3.3 V rating.
 
