@@ -410,27 +410,3 @@ C {devices/lab_pin.sym} 1380 900 0 0 {name=l310 lab=c2}
 C {devices/lab_pin.sym} 1420 930 0 1 {name=l311 lab=e2}
 C {devices/lab_pin.sym} 1420 900 0 1 {name=l312 lab=vss}
 T {same clamp for c2} 1360 945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1150 0 0 {name=CW1 m=1 value=60f}
-C {devices/lab_pin.sym} 0 1120 0 1 {name=l313 lab=e1}
-C {devices/lab_pin.sym} 0 1180 0 1 {name=l314 lab=vss}
-T {emitter rail across 32 units} -40 1195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1150 0 0 {name=CW2 m=1 value=60f}
-C {devices/lab_pin.sym} 300 1120 0 1 {name=l315 lab=e2}
-C {devices/lab_pin.sym} 300 1180 0 1 {name=l316 lab=vss}
-T {emitter rail across 32 units} 260 1195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1150 0 0 {name=CW3 m=1 value=60f}
-C {devices/lab_pin.sym} 600 1120 0 1 {name=l317 lab=c1}
-C {devices/lab_pin.sym} 600 1180 0 1 {name=l318 lab=vss}
-T {collector rail across 32 units} 560 1195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1150 0 0 {name=CW4 m=1 value=60f}
-C {devices/lab_pin.sym} 900 1120 0 1 {name=l319 lab=c2}
-C {devices/lab_pin.sym} 900 1180 0 1 {name=l320 lab=vss}
-T {collector rail across 32 units} 860 1195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1150 0 0 {name=CW5 m=1 value=40f}
-C {devices/lab_pin.sym} 1200 1120 0 1 {name=l321 lab=b1}
-C {devices/lab_pin.sym} 1200 1180 0 1 {name=l322 lab=vss}
-T {base rail} 1160 1195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1150 0 0 {name=CW6 m=1 value=40f}
-C {devices/lab_pin.sym} 1500 1120 0 1 {name=l323 lab=b2}
-C {devices/lab_pin.sym} 1500 1180 0 1 {name=l324 lab=vss}
-T {base rail} 1460 1195 0 0 0.2 0.2 {}

@@ -43,12 +43,4 @@ schematic::rsil RD2 400 900 {ce e2} 4e-6 10.45e-6 vss "other half, same geometry
 schematic::npn QC1 900 900 {c1 c1 e1 vss} "diode clamp: c1 discharges into e1 when an overload falls quickly, so VCE stays below 1 V"
 schematic::npn QC2 1400 900 {c2 c2 e2 vss} "same clamp for c2"
 
-# wiring estimates
-schematic::wire_load CW1 0 1150 {e1 vss} 60f "emitter rail across 32 units"
-schematic::wire_load CW2 300 1150 {e2 vss} 60f "emitter rail across 32 units"
-schematic::wire_load CW3 600 1150 {c1 vss} 60f "collector rail across 32 units"
-schematic::wire_load CW4 900 1150 {c2 vss} 60f "collector rail across 32 units"
-schematic::wire_load CW5 1200 1150 {b1 vss} 40f "base rail"
-schematic::wire_load CW6 1500 1150 {b2 vss} 40f "base rail"
-
 schematic::write [file join [file dirname [info script]] input_pair.sch]
