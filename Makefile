@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-all: netlists logic hbt_probes
+all: netlists logic hbt_probes layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,20 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; exit 1; }
+
+# drawn blocks
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/input_pair.gds
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 after an error in its script, so the rule checks the log
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@! grep -q '^Error' build/gds/$*.log || { grep '^Error' build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "no $@"; exit 1; }
 
 # calibration logic for ngspice d_cosim (ivlng)
 logic: build/logic/laktrim_cal.vvp
@@ -69,4 +83,4 @@ check: all test
 clean:
 	rm -rf build
 
-.PHONY: all netlists logic hbt_probes blocks system test check clean
+.PHONY: all netlists logic hbt_probes layout blocks system test check clean
