@@ -11,9 +11,9 @@ rcm vcm_src vcm 100
 iref 0 iref 20u
 
 * amplifier at mid-scale code, switches open
-xbias vdd 0 iref ce vgnc vbpc vsw nct bias
+xbias vdd 0 iref ce vgnc vbpc vsw nct vb vbw wc bias
 xpair c1 c2 inp inn e1 e2 ce 0 input_pair
-xtrim e1 e2 vsw 0 0 vsw 0 vsw 0 vsw 0 vsw 0 vsw vsw 0 vsw 0 trim_array
+xtrim e1 e2 vb vsw vbw wc 0 0 vsw 0 vsw 0 vsw 0 vsw 0 vsw vsw 0 vsw 0 trim_array
 xload vdd 0 outp outn c1 c2 vgnc vbpc vcmfb_load iref cascode_load
 xcmfb vdd 0 outp outn vcm vcmfb_drive vbpc nct cmfb
 xinsw vdd 0 inp inn vcm 0 vdd input_switch

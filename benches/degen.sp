@@ -1,12 +1,8 @@
-laktrim trim array degeneration of every source
+laktrim trim array degeneration of every source, and mirror headroom
 .include $ROOT/benches/trim_setup.inc
 
 .control
-* held state after done, loop closed at mid-scale
-alterparam half=1
-alterparam cal=0
-alterparam rfb=1k
-reset
+.include $ROOT/benches/trim_held.inc
 op
 
 let bit0_v = v(xdut.xtrim.be0)
@@ -37,5 +33,30 @@ let sources[5] = bit5_v
 let sources[6] = half_v
 let min_v = vecmin(sources)
 echo "min_v = $&min_v"
+
+* saturation margin, drain-source voltage less the model's saturation
+* voltage, of every mirror that feeds the trim, its Widlar cell or the
+* switch rail, at the low supply and the hot end on this corner's process
+alter vdd dc = 3.0
+option temp = 100
+op
+let master_margin_v = v(vdd) - v(xdut.vb) - @n.xdut.xbias.xmpm.nsg13_hv_pmos[vdss]
+let rail_margin_v = v(vdd) - v(xdut.vsw) - @n.xdut.xbias.xmpr.nsg13_hv_pmos[vdss]
+let widlar_in_margin_v = v(vdd) - v(xdut.vbw) - @n.xdut.xbias.xmpwi.nsg13_hv_pmos[vdss]
+let widlar_out_margin_v = v(xdut.xbias.pw) - v(xdut.wc) - @n.xdut.xbias.xmncw.nsg13_hv_nmos[vdss]
+let reference_margin_v = v(xdut.xbias.pb) - @n.xdut.xbias.xmnpb.nsg13_hv_nmos[vdss]
+echo "master_margin_v = $&master_margin_v"
+echo "rail_margin_v = $&rail_margin_v"
+echo "widlar_in_margin_v = $&widlar_in_margin_v"
+echo "widlar_out_margin_v = $&widlar_out_margin_v"
+echo "reference_margin_v = $&reference_margin_v"
+let margins = vector(5)
+let margins[0] = master_margin_v
+let margins[1] = rail_margin_v
+let margins[2] = widlar_in_margin_v
+let margins[3] = widlar_out_margin_v
+let margins[4] = reference_margin_v
+let mirror_margin_v = vecmin(margins)
+echo "mirror_margin_v = $&mirror_margin_v"
 .endc
 .end

@@ -10,9 +10,8 @@ rsn sn inn 50
 
 .control
 * held state after done, loop open
-alterparam half=1
-alterparam cal=0
-reset
+alter vhalf dc = 1
+alter vcal dc = 0
 tran 2n 7u
 
 * reverse bias of the pair's emitter-base junctions (emitter above base) and

@@ -4,10 +4,7 @@ laktrim trim search on the transistors with ideal-sign decisions
 .control
 
 * before the search: mid-scale code, half step on e1, loop closed
-alterparam half=1
-alterparam cal=0
-alterparam rfb=1k
-reset
+.include $ROOT/benches/trim_held.inc
 op
 let untrimmed_mv = 1000*(v(inp)-v(inn))
 echo "untrimmed_mv = $&untrimmed_mv"

@@ -1,7 +1,10 @@
 .include $ROOT/cells/laktrim_core.spice
 
-* search state, changed by alterparam between operating points
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 half=0 cal=1 rfb=1e12
+* search state, changed by alter between operating points: the code as a
+* number, the half step and cal as 0 or 1, the loop open
+vcode code 0 32
+vhalf half_bit 0 0
+vcal cal_bit 0 1
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -10,15 +13,15 @@ vcm vcm_src 0 2.0
 rcm vcm_src vcm 100
 iref 0 iref 20u
 
-* logic inputs through kit buffers
-vcal cal_in 0 {cal*vddd}
-vt0 t0_in 0 {b0*vddd}
-vt1 t1_in 0 {b1*vddd}
-vt2 t2_in 0 {b2*vddd}
-vt3 t3_in 0 {b3*vddd}
-vt4 t4_in 0 {b4*vddd}
-vt5 t5_in 0 {b5*vddd}
-vhalf half_in 0 {half*vddd}
+* logic inputs through kit buffers, bit k of the code from floor(code / 2^k)
+bcal cal_in 0 v = v(vddd) * v(cal_bit)
+bt0 t0_in 0 v = v(vddd) * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+bt1 t1_in 0 v = v(vddd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bt2 t2_in 0 v = v(vddd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bt3 t3_in 0 v = v(vddd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bt4 t4_in 0 v = v(vddd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bt5 t5_in 0 v = v(vddd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bhalf half_in 0 v = v(vddd) * v(half_bit)
 vlow low 0 0
 xb_cal cal cal_in vddd 0 sg13g2_buf_1
 xb_rst amp_rst low vddd 0 sg13g2_buf_1
@@ -35,9 +38,12 @@ xdec_load dec_buf decision vddd 0 sg13g2_buf_1
 xdut vdd vddd 0 inp inn outp outn vcm iref
 + cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
 
-* unity-gain loop, open (1e12) during the search
-rfp outn inp {rfb}
-rfn outp inn {rfb}
+* unity-gain loop, open during the search; the input common mode sits
+* vicm above the output's, 0 unless a run sets it
+.param vicm=0
+rfp outn fbp 1e12
+rfn outp fbn 1e12
+vicp fbp inp {vicm}
+vicn fbn inn {vicm}
 cloadp outp 0 2p
 cloadn outn 0 2p
-
