@@ -19,6 +19,15 @@ xcmfb vdd 0 outp outn vcm vcmfb_drive vbpc nct cmfb
 xinsw vdd 0 inp inn vcm 0 vdd input_switch
 xreset vdd 0 outp outn 0 vdd output_reset
 
+* estimated wires between the blocks, as in laktrim_core
+cw_e1 e1 0 30f
+cw_e2 e2 0 30f
+cw_c1 c1 0 40f
+cw_c2 c2 0 40f
+cw_vb vb 0 30f
+cw_vbw vbw 0 20f
+cw_wc wc 0 20f
+
 * loop break
 vinject vcmfb_load vcmfb_drive dc 0 ac 1
 iinject 0 vcmfb_load dc 0 ac 0

@@ -11,6 +11,16 @@ xtrim e1 e2 vb vsw vbw wc vss t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb tri
 xload vdd vss outp outn c1 c2 vgnc vbpc vcmfb iref cascode_load
 xcmfb vdd vss outp outn vcm vcmfb vbpc nct cmfb
 
+* estimated wires between the blocks; the drawn pair and trim array carry
+* their own wiring in their extracted netlists
+cw_e1 e1 vss 30f
+cw_e2 e2 vss 30f
+cw_c1 c1 vss 40f
+cw_c2 c2 vss 40f
+cw_vb vb vss 30f
+cw_vbw vbw vss 20f
+cw_wc wc vss 20f
+
 * calibration switches
 xinsw vdd vss inp inn vcm sw swb input_switch
 xreset vdd vss outp outn rst rstb output_reset

@@ -81,9 +81,4 @@ schematic::nmos SH2 [expr {$x + 250}] $y {e2 hb ch vss} 8u 0.45u 1 "half step on
 schematic::npn QH $x [expr {$y + 250}] {ch vb eh vss} "half step, I0/2"
 unit_chain h $x [expr {$y + 450}] eh vss 64 "64 units"
 
-# wiring estimates
-schematic::wire_load CW1 -400 1200 {e1 vss} 40f "e1 rail to seven switches"
-schematic::wire_load CW2 -200 1200 {e2 vss} 40f "e2 rail to seven switches"
-schematic::wire_load CW3 0 1200 {vb vss} 30f "base line to eight bases"
-
 schematic::write [file join [file dirname [info script]] trim_array.sch]
