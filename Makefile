@@ -43,12 +43,18 @@ build/logic/laktrim_cal.vvp: $(RTL)
 # every HBT of the macro, for the system bench's VCE probe
 TOP_SPICE := cells/laktrim.spice cells/laktrim_core.spice cells/laktrim_logic.spice
 
-hbt_probes: build/bench/hbt_pairs.txt
+hbt_probes: build/bench/hbt_pairs.txt build/bench/core_hbt_pairs.txt
 
 build/bench/hbt_pairs.txt: scripts/hbt_nodes.tcl $(TOP_SPICE) $(NETLISTS)
 	@mkdir -p build/bench
 	tclsh scripts/hbt_nodes.tcl -top laktrim -prefix xdut -pairs $@ \
 	  -save build/bench/hbt_save.inc $(TOP_SPICE) $(NETLISTS)
+
+# the same for the core alone, as the overload bench instances it
+build/bench/core_hbt_pairs.txt: scripts/hbt_nodes.tcl $(TOP_SPICE) $(NETLISTS)
+	@mkdir -p build/bench
+	tclsh scripts/hbt_nodes.tcl -top laktrim_core -prefix xdut -pairs $@ \
+	  -save build/bench/core_hbt_save.inc $(TOP_SPICE) $(NETLISTS)
 
 # block benches run outside signoff, so $ROOT is put in here
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)

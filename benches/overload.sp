@@ -2,17 +2,27 @@ laktrim input overload over the full pin range, loop open, code held
 .include $ROOT/benches/trim_setup.inc
 
 * each input through 50 ohm: one rises slowly from vss to vdd and falls back
-* in 10 ns while the other stays at vss, then the two swap
-vsp sp 0 pwl(0 0 1u 0 2u {vdd} 3u {vdd} 3.01u 0)
-vsn sn 0 pwl(0 0 4u 0 5u {vdd} 6u {vdd} 6.01u 0)
+* in 10 ns while the other stays at vss, then the two swap; then both
+* together, slowly up, down and up again in 10 ns, and slowly back down
+vsp sp 0 pwl(0 0 1u 0 2u {vdd} 3u {vdd} 3.01u 0 7u 0 8u {vdd} 9u {vdd} 9.01u 0
++ 9.5u 0 9.51u {vdd} 10u {vdd} 11u 0)
+vsn sn 0 pwl(0 0 4u 0 5u {vdd} 6u {vdd} 6.01u 0 7u 0 8u {vdd} 9u {vdd} 9.01u 0
++ 9.5u 0 9.51u {vdd} 10u {vdd} 11u 0)
 rsp sp inp 50
 rsn sn inn 50
+
+* every HBT's collector and emitter, and what the lines below use
+.include $ROOT/build/bench/core_hbt_save.inc
+.save v(inp) v(inn) vsp#branch vsn#branch
 
 .control
 * held state after done, loop open
 alter vhalf dc = 1
 alter vcal dc = 0
-tran 2n 7u
+tran 2n 11.5u
+set wr_singlescale
+set wr_vecnames
+wrdata overload.dat all
 
 * reverse bias of the pair's emitter-base junctions (emitter above base) and
 * the spread between the two internal bases, the clamp's own reverse bias

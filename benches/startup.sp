@@ -41,6 +41,13 @@ let itail = @q.xdut.xtrim.xq0.qnpn13g2[ic] + @q.xdut.xtrim.xq1.qnpn13g2[ic]
 + + @q.xdut.xtrim.xq2.qnpn13g2[ic] + @q.xdut.xtrim.xq3.qnpn13g2[ic]
 + + @q.xdut.xtrim.xq4.qnpn13g2[ic] + @q.xdut.xtrim.xq5.qnpn13g2[ic]
 + + @q.xdut.xtrim.xqh.qnpn13g2[ic]
+
+* output common mode against vcm at the end of the run
+let cm_error = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+meas tran cm_end avg cm_error from=7u to=8u
+let cm_offset_mv = abs(cm_end)
+echo "cm_offset_mv = $&cm_offset_mv"
+
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vdd outp outn vcm itail

@@ -35,7 +35,8 @@ xb_t5 t5 t5_in vddd 0 sg13g2_buf_1
 xb_half half half_in vddd 0 sg13g2_buf_1
 xdec_load dec_buf decision vddd 0 sg13g2_buf_1
 
-xdut vdd vddd 0 inp inn outp outn vcm iref
+vvss vss 0 0
+xdut vdd vddd vss inp inn outp outn vcm iref
 + cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
 
 * unity-gain loop, open during the search; the input common mode sits

@@ -199,3 +199,55 @@ proc measure::max_difference {t a b} {
     }
     return [list $worst $at]
 }
+
+# HBTs as listed by hbt_nodes.tcl: one "instance collector emitter" a line
+proc measure::read_pairs {path} {
+    set text [read_file $path]
+
+    set pairs {}
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] != 3} {
+            error "$path line $count: expected instance collector emitter, got: $line"
+        }
+        lappend pairs $words
+    }
+    if {[llength $pairs] == 0} {
+        error "$path: no HBTs listed"
+    }
+    return $pairs
+}
+
+# ngspice names a saved node xdut.x1.n, or v(xdut.x1.n) where wrdata was given that
+proc measure::node_voltage {table node file} {
+    if {$node eq "0"} {
+        return [lrepeat [llength [dict get $table time]] 0.0]
+    }
+    foreach name [list v($node) $node] {
+        if {[dict exists $table $name]} {
+            return [dict get $table $name]
+        }
+    }
+    error "$file has no column for node $node"
+}
+
+# largest collector-to-emitter voltage of any listed HBT: value, instance, time
+proc measure::worst_vce {table pairs file} {
+    set worst {}
+    foreach pair $pairs {
+        lassign $pair instance collector emitter
+        lassign [max_difference [dict get $table time] \
+            [node_voltage $table $collector $file] [node_voltage $table $emitter $file]] vce at
+        if {$worst eq "" || $vce > $worst} {
+            set worst $vce
+            set worst_instance $instance
+            set worst_time $at
+        }
+    }
+    return [list $worst $worst_instance $worst_time]
+}

@@ -1,40 +1,5 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc read_pairs {path} {
-    set text [measure::read_file $path]
-
-    set pairs {}
-    set count 0
-    foreach line [split $text \n] {
-        incr count
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] != 3} {
-            error "$path line $count: expected instance collector emitter, got: $line"
-        }
-        lappend pairs $words
-    }
-    if {[llength $pairs] == 0} {
-        error "$path: no HBTs listed"
-    }
-    return $pairs
-}
-
-# ngspice names a saved node xdut.x1.n, or v(xdut.x1.n) where wrdata was given that
-proc node_voltage {table node} {
-    if {$node eq "0"} {
-        return [lrepeat [llength [dict get $table time]] 0.0]
-    }
-    foreach name [list v($node) $node] {
-        if {[dict exists $table $name]} {
-            return [dict get $table $name]
-        }
-    }
-    error "system.dat has no column for node $node"
-}
-
 proc main {arguments} {
     global env
     if {[llength $arguments] != 1} {
@@ -48,7 +13,7 @@ proc main {arguments} {
     if {![string is double -strict $env(SIGNOFF_VDDD)] || $env(SIGNOFF_VDDD) <= 0} {
         error "SIGNOFF_VDDD is not a positive number: $env(SIGNOFF_VDDD)"
     }
-    set pairs [read_pairs [lindex $arguments 0]]
+    set pairs [measure::read_pairs [lindex $arguments 0]]
     set table [measure::read_table [file join $env(SIGNOFF_DIR) system.dat]]
     foreach name {time clk rst_n done} {
         if {![dict exists $table $name]} {
@@ -73,16 +38,7 @@ proc main {arguments} {
     set cycles [measure::count_rising $time $clk $threshold $release $finish]
 
     # largest collector-to-emitter voltage of any HBT
-    set worst {}
-    foreach pair $pairs {
-        lassign $pair instance collector emitter
-        lassign [measure::max_difference $time [node_voltage $table $collector] [node_voltage $table $emitter]] vce at
-        if {$worst eq "" || $vce > $worst} {
-            set worst $vce
-            set worst_instance $instance
-            set worst_time $at
-        }
-    }
+    lassign [measure::worst_vce $table $pairs system.dat] worst worst_instance worst_time
 
     return [list "cal_cycles = $cycles" \
         "vce_max_v = [format %.6g $worst]" \
