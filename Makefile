@@ -40,21 +40,39 @@ build/logic/laktrim_cal.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $(RTL)
 
-# every HBT of the macro, for the system bench's VCE probe
+# the drawn blocks as the macro's runs simulate them, extracted by signoff
+DRAWN := $(basename $(notdir $(LAYOUTS)))
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+# every HBT of the macro, for the VCE probes of the system and overload
+# benches, named as in the netlists that those runs simulate
 TOP_SPICE := cells/laktrim.spice cells/laktrim_core.spice cells/laktrim_logic.spice
+SIMULATED := $(TOP_SPICE) $(filter-out $(DRAWN:%=build/netlist/%.spice),$(NETLISTS)) $(EXTRACTED)
 
-hbt_probes: build/bench/hbt_pairs.txt build/bench/core_hbt_pairs.txt
+hbt_probes: build/bench/hbt_pairs.txt build/bench/core_hbt_pairs.txt \
+  build/bench/imbalance_plus.inc build/bench/imbalance_minus.inc
 
-build/bench/hbt_pairs.txt: scripts/hbt_nodes.tcl $(TOP_SPICE) $(NETLISTS)
+build/bench/hbt_pairs.txt: scripts/hbt_nodes.tcl $(SIMULATED)
 	@mkdir -p build/bench
 	tclsh scripts/hbt_nodes.tcl -top laktrim -prefix xdut -pairs $@ \
-	  -save build/bench/hbt_save.inc $(TOP_SPICE) $(NETLISTS)
+	  -save build/bench/hbt_save.inc $(SIMULATED)
 
-# the same for the core alone, as the overload bench instances it
-build/bench/core_hbt_pairs.txt: scripts/hbt_nodes.tcl $(TOP_SPICE) $(NETLISTS)
+# the same for the core alone, as the benches on trim_setup.inc instance it
+build/bench/core_hbt_pairs.txt: scripts/hbt_nodes.tcl $(SIMULATED)
 	@mkdir -p build/bench
 	tclsh scripts/hbt_nodes.tcl -top laktrim_core -prefix xdut -pairs $@ \
-	  -save build/bench/core_hbt_save.inc $(TOP_SPICE) $(NETLISTS)
+	  -save build/bench/core_hbt_save.inc $(SIMULATED)
+
+# eight pair units of one side at twice the area, for the span-end drift
+# benches: about +6 mV (Q2 larger) and -6 mV (Q1 larger) at 27 C
+build/bench/imbalance_plus.inc: scripts/imbalance.tcl build/bench/core_hbt_pairs.txt
+	tclsh scripts/imbalance.tcl build/bench/core_hbt_pairs.txt xdut.c2 8 $@
+
+build/bench/imbalance_minus.inc: scripts/imbalance.tcl build/bench/core_hbt_pairs.txt
+	tclsh scripts/imbalance.tcl build/bench/core_hbt_pairs.txt xdut.c1 8 $@
 
 # block benches run outside signoff, so $ROOT is put in here
 blocks: $(BLOCK_BENCHES:%=build/blocks/%.log)

@@ -6,16 +6,9 @@ laktrim drift near the end of the trim span, untrimmed offset about +6 mV
 .temp 27
 
 .control
-* eight extra unit areas on Q2, 40 against 32, as a real emitter-area
+* eight unit areas more on Q2, 40 against 32, as a real emitter-area
 * offset: VT ln(40/32), about +6 mV at 27 C, scaling with absolute temperature
-alter @q.xdut.xpair.xq2_0.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_1.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_2.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_3.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_4.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_5.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_6.qnpn13g2[area] = 2
-alter @q.xdut.xpair.xq2_7.qnpn13g2[area] = 2
+.include $ROOT/build/bench/imbalance_plus.inc
 .include $ROOT/benches/trim_held.inc
 op
 let untrimmed_mv = 1e3 * (v(inp) - v(inn))
