@@ -26,11 +26,15 @@ xdec_load dec_buf decision vddd 0 sg13g2_buf_1
 xdut vdd vddd 0 inp inn outp outn vcm iref
 + cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
 
-* DC feedback through the inductors, signal through the capacitors
+* DC feedback through the inductors, signal through the capacitors. The
+* input common mode sits vicm above the output's, 0 unless a run sets it.
+.param vicm=0
+vicp fp fpv {vicm}
+vicn fn fnv {vicm}
 lfp outn fp 1e9
 lfn outp fn 1e9
-rsp fp inp 1k
-rsn fn inn 1k
+rsp fpv inp 1k
+rsn fnv inn 1k
 cfp fp sp 1
 cfn fn sn 1
 vsp sp 0 dc 0 ac 0.5

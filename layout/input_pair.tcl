@@ -66,8 +66,10 @@ proc seam_y {row} { return [expr {[row_y $row] + 3.33}] }
 set left [expr {[column_x -1] - 4.4}]
 set right [expr {-$left}]
 
-# rails beside each column, offsets from the unit centre
-array set rail_offset {e 1.6 c 2.4 b 3.2}
+# rails beside each column, offsets from the unit centre: the emitter rail
+# runs between collector and base, so that it screens the base from the
+# collector it would otherwise couple to as Miller capacitance
+array set rail_offset {b 1.6 e 2.4 c 3.2}
 
 # buses over the bottom dummy row, top to bottom
 set bus_nets {c1 c2 b1 b2 e1 e2}
