@@ -33,6 +33,10 @@ build/gds/%.gds: layout/%.tcl
 	@! grep -q '^Error' build/gds/$*.log || { grep '^Error' build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "no $@"; exit 1; }
 
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: $(LAYOUTS)
+	tclsh scripts/layout_rules.tcl $(LAYOUTS)
+
 # calibration logic for ngspice d_cosim (ivlng)
 logic: build/logic/laktrim_cal.vvp
 
@@ -89,6 +93,11 @@ build/blocks/%.log: benches/blocks/%.sp all
 system: all
 	signoff sim signoff/laktrim.toml system --corner tt --samples 0
 
+# the crossings of the operating ranges and long mismatch runs, outside CI;
+# the report is committed
+crossings: all
+	tclsh scripts/crossings.tcl build/crossings doc/crossings.rst
+
 test:
 	tclsh tests/run.tcl
 
@@ -96,7 +105,7 @@ test:
 # verdict SIGNOFF PASS is a sign-off, OPEN means all that failed is pending
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all test
+check: all test rules
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -107,4 +116,4 @@ check: all test
 clean:
 	rm -rf build
 
-.PHONY: all netlists logic hbt_probes layout blocks system test check clean
+.PHONY: all netlists logic hbt_probes layout rules blocks system test check clean crossings
