@@ -11,6 +11,9 @@ set unit_l 240e-6
 # rail leaves its own source 0.3 V of margin at 3.0 V and 100 C
 set switch_w {8u 8u 8u 16u 32u 64u}
 
+# fingers of 8u each, as drawn
+set switch_ng {1 1 1 2 4 8}
+
 proc unit_chain {name x y top bottom count comment} {
     set previous $top
     for {set index 1} {$index <= $count} {incr index} {
@@ -63,10 +66,11 @@ for {set bit 0} {$bit < 6} {incr bit} {
     set x [expr {800 + 1100 * ($bit % 3)}]
     set y [expr {1200 * ($bit / 3)}]
     set width [lindex $switch_w $bit]
+    set fingers [lindex $switch_ng $bit]
     set units [expr {1 << (5 - $bit)}]
-    schematic::nmos S1_$bit $x $y [list e1 t$bit bc$bit vss] $width 0.45u 1 \
+    schematic::nmos S1_$bit $x $y [list e1 t$bit bc$bit vss] $width 0.45u $fingers \
         [expr {$bit == 5 ? "steering to e1, doubles as the bit's cascode" : ""}]
-    schematic::nmos S2_$bit [expr {$x + 250}] $y [list e2 t${bit}b bc$bit vss] $width 0.45u 1 \
+    schematic::nmos S2_$bit [expr {$x + 250}] $y [list e2 t${bit}b bc$bit vss] $width 0.45u $fingers \
         [expr {$bit == 5 ? "steering to e2, same size" : ""}]
     schematic::npn Q$bit $x [expr {$y + 250}] [list bc$bit vb be$bit vss] \
         "bit $bit: same emitter as the master"
