@@ -21,7 +21,7 @@ build/netlist/%.spice: cells/%.sch
 
 # drawn blocks
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/gds/input_pair.gds
+LAYOUTS := build/gds/input_pair.gds build/gds/trim_array.gds
 
 layout: $(LAYOUTS)
 
