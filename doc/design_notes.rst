@@ -120,3 +120,109 @@ pins, eight times the calibrated-offset limit (a one-off deck made from the
 overload bench at commit c45c62d; not kept as a bench). The switches only
 shunt the pins to vcm, so the fix is the operating rule that both inputs are
 undriven while done is low, which the system bench follows.
+
+Trim master out of saturation at 3.0 V
+--------------------------------------
+
+In the first cut the master current ran from MPM through the switch-rail
+replica into the master diode, so MPM's drain sat at the rail, about 2.8 V
+at any supply. At 3.0 V and 100 C MPM left saturation, the master fell short
+of its Widlar ratio and V_degen stopped following PTAT. A part with about
+6 mV of untrimmed offset then drifted by 9 to 11 uV/C at slow_cold. MPM now
+feeds the master diode at vb directly, and the rail has a branch of its own
+(MPR, the replica switch MR, the diode-connected replica HBT QR and six rsil
+units) that returns to vss without passing through the master. The degen
+bench prints the saturation margin of every mirror that feeds the trim at
+3.0 V and 100 C, and the span-end drift benches unbalance the pair by eight
+unit areas either way. At commit 96d8f87 those benches read 0.35 to
+1.02 uV/C at slow_cold (``signoff sim signoff/laktrim.toml drift_plus
+drift_minus --corner slow_cold``).
+
+Bit collectors at 0.21 V when hot
+---------------------------------
+
+The first rail replica stacked the replica HBT's Vbe on half of V_degen, so
+a conducting bit kept VCE = Vbe - V_degen/2. At 100 C, where Vbe falls and
+V_degen rises, that left 0.21 to 0.22 V at every process at 3.0 V (operating
+points in a one-off deck while commit 96d8f87 was prepared). The replica
+now carries three quarters of V_degen (six units at an eighth of the master
+current), and the steering switches and MR are four times wider, which
+lowers their Vgs by about 0.1 V. Conducting bits keep 0.35 V or more at
+every hot crossing at 3.0 V.
+
+Rail source margin of 0.32 V at slow process
+--------------------------------------------
+
+With the higher replica the rail's own source MPR kept 0.32 V of margin at
+slow_cold, 3.0 V and 100 C. The whole PMOS mirror family on pw (MPW, MPM,
+MPR, MPCT) is now twice as wide at the same ratios, which lowers its
+saturation voltage, and the margin reads 0.39 V there (``signoff sim
+signoff/laktrim.toml degen --corner slow_cold`` at commit 96d8f87).
+
+Degeneration spread of 2.5 % between samples
+--------------------------------------------
+
+A 12-sample degen run at the crossing of slow transistors, fast passives and
+0 C gave a sigma of 13 to 15 mV on every source, 2.5 % of V_degen, and a
+smallest source of 0.535 V. Most of it came from the Widlar cell's two input
+units, whose area spread enters V_degen through VT ln(ratio). The cell is now
+4 input units against 48 output units, with 24 uA into the input, which
+gives a sigma of 1.6 % and a smallest source of 0.569 V at that crossing.
+
+Trim transfer on a dc sweep
+---------------------------
+
+The first transfer bench swept the code in a dc analysis. Every new code
+flips at least one level shifter, which Newton cannot follow from the
+previous point, so every one of the 64 points fell back to gmin stepping and
+one corner took 7.5 minutes. The bench now steps the code in a transient,
+100 ns a code with the loop closed, and reads the offset over the last 20 ns
+of each code. Both methods agree within 1 uV at tt, and a corner takes about
+3.5 minutes.
+
+Miller capacitance in the drawn pair
+------------------------------------
+
+The first drawing of the pair ran each side's base rail beside its collector
+rail, 0.3 um apart over the whole array. Extraction put 60 fF between base
+and collector on each side, and the phase margin at tt fell from 77.9 deg on
+the schematic to 69.6 deg. With the emitter rail drawn between base and
+collector the base couples to the emitter instead, and the margin is
+73.0 deg (``signoff sim signoff/laktrim.toml ac --corner tt`` at commit
+29b80a7).
+
+Extracted pair units lose their names
+-------------------------------------
+
+The extraction merges the 32 parallel units of each side and numbers them
+anew, so a bench cannot name a pair unit as it does on the schematic. The
+span-end drift benches take the eight units that they unbalance from the
+HBT list that make builds from the netlists that the runs simulate
+(build/bench/imbalance_plus.inc and imbalance_minus.inc). Devices drawn once
+with nets of their own, such as the trim bits, keep their schematic names.
+
+Layout traps met while drawing
+------------------------------
+
+Magic's rppd generator leaves out EXTBlock, so the pair's layout script adds
+it as a mask hint, whose values need the um suffix (plain numbers came out
+about 46 um too large). Magic exits 0 after an error in its script, so the
+make rule checks the log and the GDS. Under -dnull, ``plot pnm`` draws a
+nearly blank picture, so scripts/layout_png.tcl paints the flattened layers
+itself. The kit's npn13G2 cell has a substrate ring without contacts, so the
+ties are contacted in the top cells. In the trim array, the MOS generator's
+gate pads failed the minimum Metal2 area (``viagate 0`` now) and its
+single-finger gate heads the minimum Metal1 area (the gate strap runs past
+them).
+
+The kit's DRC deck and the two measured rules
+---------------------------------------------
+
+The project's own script (scripts/layout_rules.tcl) is stricter than the
+kit's KLayout deck in two ways, found with small drawn cases run through
+both. The deck's spacing checks skip a pair of edges when another edge lies
+between them, so two wide lines side by side are never flagged; the script
+counts every facing pair. For LU.b the deck grows each tie by 20 um with
+square corners and flags only N+ areas that no grown tie touches; the
+script requires every point of N+ to lie within 20 um of a tie. Both drawn
+blocks pass the script.
