@@ -177,7 +177,7 @@ flips at least one level shifter, which Newton cannot follow from the
 previous point, so every one of the 64 points fell back to gmin stepping and
 one corner took 7.5 minutes. The bench now steps the code in a transient,
 100 ns a code with the loop closed, and reads the offset over the last 20 ns
-of each code. Both methods agree within 1 uV at tt, and a corner takes about
+of each code. Both methods agree within 1.5 uV at tt, and a corner takes about
 3.5 minutes.
 
 Miller capacitance in the drawn pair
