@@ -9,11 +9,13 @@ vddd vddd 0 pwl(0 0 0.3u 0 1.3u {vddd})
 vcm vcm_src 0 pwl(0 0 0.6u 0 1.6u 2.0)
 rcm vcm_src vcm 100
 iref 0 iref pwl(0 0 1u 0 2u 20u)
-* the clock runs from 2 us, once every supply is up, and stops low at
-* 10.5 us, after done, since the logic then holds. Logic events while vddd
-* ramps made the Icarus shim see time run backwards on a rejected step.
-vclk clk_run 0 pulse(0 {vddd} 2u 100p 100p 49.9n 100n)
-bclk clk_src 0 v = (time < 10.5e-6) ? v(clk_run) : 0
+* the clock runs from 2 us, once every supply is up, for 85 cycles and stops
+* low at 10.5 us, after done, since the logic then holds. Logic events while
+* vddd ramps made the Icarus shim see time run backwards on a rejected step.
+* The source itself stops, because every edge of a free-running one breaks
+* the time step, and in the overload that follows, with the pair saturated,
+* each break set off ringing at its base.
+vclk clk_src 0 pulse(0 {vddd} 2u 100p 100p 49.9n 100n 85)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 5.02u 0 5.0202u {vddd})
 rrst rst_src rst_n 1k

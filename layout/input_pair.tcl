@@ -68,8 +68,12 @@ set right [expr {-$left}]
 
 # rails beside each column, offsets from the unit centre: the emitter rail
 # runs between collector and base, so that it screens the base from the
-# collector it would otherwise couple to as Miller capacitance
-array set rail_offset {b 1.6 e 2.4 c 3.2}
+# collector it would otherwise couple to as Miller capacitance. The
+# collector rails run a layer lower, on Metal2, which keeps their coupling
+# to the emitter rails small: 64 fF of it across each side, in parallel with
+# a pair that a full-range overload drives deep into saturation, stopped
+# every whole-circuit run there on 'timestep too small'.
+array set rail_offset {b 1.6 e 2.4 c 3.4}
 
 # buses over the bottom dummy row, top to bottom
 set bus_nets {c1 c2 b1 b2 e1 e2}
@@ -99,7 +103,9 @@ proc pair_unit {x y side} {
     set b [expr {$x + $sign * $::rail_offset(b)}]
     set e [expr {$x + $sign * $::rail_offset(e)}]
     rect m1 [expr {$x + $sign * 0.6}] [expr {$y + 1.01}] [expr {$c + $sign * 0.2}] [expr {$y + 1.25}]
-    stack $c [expr {$y + 1.13}]
+    square m1 $c [expr {$y + 1.13}] 0.2
+    square m2 $c [expr {$y + 1.13}] 0.2
+    square via1 $c [expr {$y + 1.13}] 0.15
     rect m1 [expr {$x + $sign * 0.6}] [expr {$y - 1.26}] [expr {$b + $sign * 0.2}] [expr {$y - 1.02}]
     stack $b [expr {$y - 1.14}]
     rect m2 [expr {$x + $sign * 0.5}] [expr {$y - 0.19}] [expr {$e + $sign * 0.2}] [expr {$y + 0.19}]
@@ -116,9 +122,18 @@ for {set row 0} {$row < 8} {incr row} {
 set rail_top [expr {[row_y 7] + 1.6}]
 for {set column 0} {$column < 8} {incr column} {
     set x [column_x $column]
-    foreach kind {c b e} {
+    foreach kind {b e} {
         to_bus ${kind}1 [expr {$x - $rail_offset($kind)}] $rail_top
         to_bus ${kind}2 [expr {$x + $rail_offset($kind)}] $rail_top
+    }
+    foreach net {c1 c2} sign {-1 1} {
+        set xc [expr {$x + $sign * $rail_offset(c)}]
+        set yb $bus_y($net)
+        rect m2 [expr {$xc - 0.25}] $rail_top [expr {$xc + 0.25}] [expr {$yb - 0.25}]
+        square via2 $xc $yb 0.15
+        square m3 $xc $yb 0.25
+        square via3 $xc $yb 0.15
+        lappend bus_taps($net) $xc
     }
 }
 
