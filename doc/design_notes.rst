@@ -226,3 +226,34 @@ counts every facing pair. For LU.b the deck grows each tie by 20 um with
 square corners and flags only N+ areas that no grown tie touches; the
 script requires every point of N+ to lie within 20 um of a tie. Both drawn
 blocks pass the script.
+
+Whole-circuit runs stopped in the overload segment
+--------------------------------------------------
+
+With the drawn pair extracted, every whole-circuit run stopped on 'timestep
+too small' at a pair unit in its overload segment: at tt on the step of inp
+to vdd (13.21 us), at the crossing of slow transistors, fast passives, 3.0 V
+and 0 C on the step to 2.8 V (12.60 us), nominal and two draws alike
+(``signoff sim`` with ``--seed 2001`` before commit 64eaa1d). A held
+overload drives the on side of the pair deep into saturation, because the
+cascode gate cannot follow the emitters above about vdd less one cascode
+Vgs: the collector sits 8 mV above the emitter, the base-collector junction
+is forward by 0.9 V and the base supplies most of the tail. A core-only deck
+stepped the same way failed at the same place in 20 s, so the cause could
+be taken apart there. It passed with the schematic pair, and with the
+extracted pair less the 64 fF that the drawing put between each side's
+collector and emitter rails, and it failed with every other group of wiring
+capacitance, the base resistors, the clamps or self-heating taken out one
+at a time. The collector rails now run on Metal2, a layer below the emitter
+rails, which leaves 16 fF; the core-only deck then passes at tt, slow_cold,
+fast_hot and that crossing.
+
+The first cut's runs at that crossing had also rung at the pair's base with
+a period near 1.5 ns for the whole overload segment, which took half of all
+time points and 25 to over 50 minutes a run. The system bench's clock came
+from a free-running pulse source gated off by a B source, so its edges kept
+breaking the time step every 50 ns after the clock had stopped. In the
+core-only deck, a pulse source connected to nothing set off the same ringing
+in the saturated pair with steps up to 2 ns, and one 17 mV dip at each edge
+with 10 ps steps, so the response is numerical. The clock source now stops
+after its 85 cycles.
