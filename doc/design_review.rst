@@ -35,8 +35,8 @@ yet, the item stands in signoff/pending.
      - serious
      - vcm is 2.0 V; the cascode gate is ce + 0.35 V + Vgs(MNC), made by a
        follower on ce, its replica and a replica of MNC (bias block).
-     - ac and trim benches at every corner; the runs at vcm -0.1 and +0.1 V
-       with 3.0 V at fast_hot are pending (crossings)
+     - ac and trim benches at every corner; ac, trim and degen at
+       vcm -0.1 and +0.1 V at every crossing (doc/crossings.rst)
    * - R4
      - Under a held +/-0.5 V overload the off pair device drifts up along
        the cascode's subthreshold tail to 1.1 to 1.25 V VCE.
@@ -149,8 +149,110 @@ yet, the item stands in signoff/pending.
      - The 8:1 Widlar cell gave 0.49 V of degeneration at 0 C with no margin
        for the per-instance area spread or fast rsil.
      - serious
-     - The Widlar cell is 2 input units against 24 output units, and the
-       trim unit resistor is 240 um long; the smallest source keeps 0.536 V
-       (fast_hot at 0 C, signoff run at commit 5451e3e).
+     - The Widlar cell was made 2 input units against 24 output units, and
+       the trim unit resistor 240 um long; the smallest source kept 0.536 V
+       (fast_hot at 0 C, signoff run at commit 5451e3e). The cell is now 4
+       against 48 with 24 uA in (see F5).
      - degen bench (project row degeneration, 12 samples at 0 and 100 C on
        every corner)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against the specification on its own
+benches at the crossings of the operating ranges, on other mismatch draws
+and with the pair unbalanced by eight emitter units. The cases below are the
+ones that this work repairs or covers; F8 and F9 concern the model and the
+logic bench, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The master current ran through the rail replica, so at 3.0 V its
+       mirror left saturation when hot and V_degen stopped following PTAT; a
+       part with about 6 mV of untrimmed offset drifted 9 to 11 uV/C at
+       slow_cold.
+     - serious
+     - MPM feeds the master diode at vb; the rail has its own branch (MPR,
+       MR, QR and six rsil units) back to vss. Span-end parts drift 0.35 to
+       1.02 uV/C at slow_cold (commit 96d8f87).
+     - degen bench, row mirror_margin; drift_plus and drift_minus benches,
+       rows drift_plus_cold, drift_plus_hot, drift_minus_cold,
+       drift_minus_hot at every corner
+   * - F2
+     - The span reached only +/- 7.40 mV at slow_cold.
+     - moderate
+     - V_degen is higher (Widlar 4 against 48 with 24 uA in), which scales
+       the whole transfer; the span is 8.49 mV at slow_cold on the
+       schematic at commit 96d8f87.
+     - transfer bench, row trim_span at every corner (27 C); spans at 0 and
+       100 C printed
+   * - F3
+     - At 3.0 V and 100 C with slow or fast process the output common mode
+       settled 15 to 30 mV high, outside the start-up band.
+     - moderate
+     - The cause was the master falling short of its ratio (F1): the trim
+       tail then no longer matched the CMFB tail. With F1 mended the common
+       mode sits 0.55 mV from vcm at slow_cold, 3.0 V and 100 C.
+     - startup bench, row startup_low_supply_hot (slow_cold and fast_hot at
+       3.0 V and 100 C); cm_offset_mv printed
+   * - F4
+     - Some draws gave no result: a drift operating point failed, and
+       whole-circuit runs at slow transistors, fast passives, 3.0 V and 0 C
+       stopped in the overload segment or ran over 50 minutes.
+     - moderate
+     - The trim, drift and degen benches step the search with alter and no
+       reparse. The pair's collector rails moved to Metal2, off the emitter
+       rails, and the system bench's clock source stops after its cycles
+       (design notes, 'Whole-circuit runs stopped in the overload segment').
+     - 24-sample runs of trim, drift and degen at each corner and three
+       whole-circuit draws at each crossing, seeds other than CI's
+       (doc/crossings.rst)
+   * - F5
+     - Slow MOS with fast rsil at 0 C left the smallest source 0.513 V.
+     - minor
+     - The Widlar cell's input side has four units, so its area spread
+       counts half as much, and 24 uA goes in; 0.569 V worst of 12 samples
+       at that crossing.
+     - degen bench, row degeneration_crossing (at least 0.55 V) at the
+       corner ss_fast_passives_cold
+   * - F6
+     - Both inputs driven together to vdd put 1.09 V on the half-step HBT,
+       and no bench drove that mode.
+     - moderate
+     - The switch rail sits 0.4 to 0.55 V above V_degen + Vgs instead of
+       1.0 V, which bounds every bit's collector lower; 0.84 V worst on a
+       trim HBT at tt.
+     - overload bench (differential and common-mode steps), row
+       overload_vce at every corner
+   * - F7
+     - A rail 1.0 V above V_degen + Vgs left its own source nothing at
+       3.0 V and 100 C.
+     - serious
+     - The replica carries three quarters of V_degen over one Vbe; the
+       switches and MR are four times wider and the PMOS mirrors twice as
+       wide. MPR keeps 0.39 V at slow_cold, 3.0 V and 100 C.
+     - degen bench, row mirror_margin (at least 0.3 V at 3.0 V and 100 C
+       on every corner's process)
+   * - F10
+     - Metal in series with R_D is never extracted and would add 21 to
+       28 % to every step.
+     - moderate
+     - The trim taps (the e1 and e2 pins) sit on R_D's own terminals in the
+       drawn pair, and the top level keeps estimated wire loads on e1, e2,
+       c1, c2, vb, vbw and wc.
+     - input_pair LVS; transfer bench step rows on the extracted pair
+   * - F11
+     - The span and step targets contradicted each other.
+     - moderate
+     - Targets of at least 8 mV a side, a mean step of 0.25 to 0.28 mV and
+       no step above 0.32 mV at 27 C; at tt on the extracted blocks the mean
+       step is 0.270 mV and the largest 0.303 mV (commit aeef108).
+     - transfer bench, rows trim_step_mean and trim_step_max at every corner
