@@ -26,7 +26,7 @@ LAYOUTS := build/gds/input_pair.gds build/gds/trim_array.gds
 layout: $(LAYOUTS)
 
 # Magic exits 0 after an error in its script, so the rule checks the log
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1

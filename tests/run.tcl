@@ -63,6 +63,16 @@ proc test::run {args} {
     return $result
 }
 
+# runs a command that must refuse: exit 1, its reason on stderr, no figure
+# on stdout; the reason becomes the error, anything else the result
+proc test::refusal {args} {
+    lassign [run {*}$args] code out err
+    if {$code eq "1" && $out eq ""} {
+        error [string trim $err]
+    }
+    return "exit $code, stdout {[string trim $out]}"
+}
+
 proc test::read_file {path} {
     set channel [open $path r]
     set text [read $channel]

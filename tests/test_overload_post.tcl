@@ -28,15 +28,6 @@ proc figures {pairs} {
     return [string trim $out]
 }
 
-# a refused run exits 1 with its reason on stderr and prints no figure
-proc refusal {args} {
-    lassign [test::run {*}$args] code out err
-    if {$code eq "1" && $out eq ""} {
-        error [string trim $err]
-    }
-    return "exit $code, stdout {[string trim $out]}"
-}
-
 write_overload $folder/overload.dat
 test::write_file $folder/worst_last.txt "xdut.xa.xq1 xdut.ca xdut.ea\nxdut.xc.xq1 xdut.cc xdut.ec\nxdut.x1.xb.xq1 xdut.x1.cb 0\n"
 test::write_file $folder/worst_first.txt "xdut.x1.xb.xq1 xdut.x1.cb 0\nxdut.xc.xq1 xdut.cc xdut.ec\nxdut.xa.xq1 xdut.ca xdut.ea\n"
@@ -49,12 +40,12 @@ test::write_file $folder/without_b.txt "xdut.xa.xq1 xdut.ca xdut.ea\nxdut.xc.xq1
 test::equal overload_second {figures $folder/without_b.txt} "vce_max_v = 0.9\nvce worst at xdut.xc.xq1 t 2e-06 s"
 
 # refused inputs
-test::fails overload_no_dir {refusal env -u SIGNOFF_DIR $tclsh $script $folder/worst_last.txt} "*SIGNOFF_DIR is not set*"
-test::fails overload_no_pairs_argument {refusal env SIGNOFF_DIR=$folder $tclsh $script} "*usage*"
+test::fails overload_no_dir {test::refusal env -u SIGNOFF_DIR $tclsh $script $folder/worst_last.txt} "*SIGNOFF_DIR is not set*"
+test::fails overload_no_pairs_argument {test::refusal env SIGNOFF_DIR=$folder $tclsh $script} "*usage*"
 test::write_file $folder/unknown_node.txt "xdut.xa.xq1 xdut.ca xdut.ea\nxdut.xd.xq1 xdut.cd 0\n"
-test::fails overload_missing_node {refusal env SIGNOFF_DIR=$folder $tclsh $script $folder/unknown_node.txt} "*overload.dat has no column for node xdut.cd*"
+test::fails overload_missing_node {test::refusal env SIGNOFF_DIR=$folder $tclsh $script $folder/unknown_node.txt} "*overload.dat has no column for node xdut.cd*"
 set empty [test::scratch]
-test::fails overload_missing_data {refusal env SIGNOFF_DIR=$empty $tclsh $script $folder/worst_last.txt} "*overload.dat*"
+test::fails overload_missing_data {test::refusal env SIGNOFF_DIR=$empty $tclsh $script $folder/worst_last.txt} "*overload.dat*"
 test::write_file $empty/overload.dat " time v(xdut.ca)\n 0.0 0.5\n 1e-9 zero\n"
-test::fails overload_garbled_data {refusal env SIGNOFF_DIR=$empty $tclsh $script $folder/worst_last.txt} "*overload.dat*"
+test::fails overload_garbled_data {test::refusal env SIGNOFF_DIR=$empty $tclsh $script $folder/worst_last.txt} "*overload.dat*"
 file delete -force $folder $empty

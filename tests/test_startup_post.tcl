@@ -43,15 +43,6 @@ proc settle_us {folder} {
     return $value
 }
 
-# a refused run exits 1 with its reason on stderr and prints no figure
-proc refusal {args} {
-    lassign [test::run {*}$args] code out err
-    if {$code eq "1" && $out eq ""} {
-        error [string trim $err]
-    }
-    return "exit $code, stdout {[string trim $out]}"
-}
-
 set folder [test::scratch]
 
 # each signal the last to settle in turn
@@ -67,22 +58,22 @@ test::near startup_known_value {format %.3f [expected 0.5e-6 0.3e-6 0.3e-6]} 1.9
 
 # refused inputs
 file delete $folder/startup.dat
-test::fails startup_missing_file {refusal env SIGNOFF_DIR=$folder $tclsh $script} "*startup.dat: no such file*"
-test::fails startup_no_dir {refusal env -u SIGNOFF_DIR $tclsh $script} "*SIGNOFF_DIR is not set*"
+test::fails startup_missing_file {test::refusal env SIGNOFF_DIR=$folder $tclsh $script} "*startup.dat: no such file*"
+test::fails startup_no_dir {test::refusal env -u SIGNOFF_DIR $tclsh $script} "*SIGNOFF_DIR is not set*"
 
 write_startup $folder/startup.dat 0.5e-6 0.3e-6 0.3e-6
 set channel [open $folder/startup.dat a]
 puts $channel " 1.00100000e-05 -nan 1.65000000e+00 1.65000000e+00 1.65000000e+00 -1.00000000e-04"
 close $channel
-test::fails startup_nan_row {refusal env SIGNOFF_DIR=$folder $tclsh $script} "*line 1003*not a number*"
+test::fails startup_nan_row {test::refusal env SIGNOFF_DIR=$folder $tclsh $script} "*line 1003*not a number*"
 
 test::write_table $folder/startup.dat {time vdd outp outn vcm} {{0 1e-6 2e-6} {0 3.3 3.3} {0 1.65 1.65} {0 1.65 1.65} {0 1.65 1.65}}
-test::fails startup_no_itail {refusal env SIGNOFF_DIR=$folder $tclsh $script} "*no column itail*"
+test::fails startup_no_itail {test::refusal env SIGNOFF_DIR=$folder $tclsh $script} "*no column itail*"
 
 test::write_table $folder/startup.dat {time vdd outp outn vcm itail} {{0 1e-6 2e-6} {0 3.3 3.3} {0 1.65 1.7} {0 1.65 1.65} {0 1.65 1.65} {0 -1e-4 -1e-4}}
-test::fails startup_never_settles {refusal env SIGNOFF_DIR=$folder $tclsh $script} "*never settled*"
+test::fails startup_never_settles {test::refusal env SIGNOFF_DIR=$folder $tclsh $script} "*never settled*"
 
 test::write_table $folder/startup.dat {time vdd outp outn vcm itail} {{0 1e-6 2e-6} {0 3.3 3.3} {0 1.65 1.65} {0 1.65 1.65} {0 1.65 1.65} {0 0 0}}
-test::fails startup_dead_tail {refusal env SIGNOFF_DIR=$folder $tclsh $script} "*itail ends at zero*"
+test::fails startup_dead_tail {test::refusal env SIGNOFF_DIR=$folder $tclsh $script} "*itail ends at zero*"
 
 file delete -force $folder

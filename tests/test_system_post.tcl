@@ -36,15 +36,6 @@ proc figures {pairs {vddd 1.2}} {
     return [string trim $out]
 }
 
-# a refused run exits 1 with its reason on stderr and prints no figure
-proc refusal {args} {
-    lassign [test::run {*}$args] code out err
-    if {$code eq "1" && $out eq ""} {
-        error [string trim $err]
-    }
-    return "exit $code, stdout {[string trim $out]}"
-}
-
 write_system $folder/system.dat 6.65e-6
 test::write_file $folder/worst_last.txt "xdut.xa.xq1 xdut.ca xdut.ea\nxdut.xc.xq1 xdut.cc xdut.ec\nxdut.x1.xb.xq1 xdut.x1.cb 0\n"
 test::write_file $folder/worst_first.txt "xdut.x1.xb.xq1 xdut.x1.cb 0\nxdut.xc.xq1 xdut.cc xdut.ec\nxdut.xa.xq1 xdut.ca xdut.ea\n"
@@ -63,32 +54,32 @@ test::fails system_threshold {figures $folder/worst_last.txt 2.4} "*done never r
 
 # refused inputs
 write_system $folder/system.dat 6.65e-6
-test::fails system_no_vddd {refusal env -u SIGNOFF_VDDD SIGNOFF_DIR=$folder $tclsh $script $folder/worst_last.txt} "*SIGNOFF_VDDD is not set*"
-test::fails system_no_pairs_argument {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script} "*usage*"
-test::fails system_missing_pairs {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/no_such.txt} "*no_such.txt: no such file*"
+test::fails system_no_vddd {test::refusal env -u SIGNOFF_VDDD SIGNOFF_DIR=$folder $tclsh $script $folder/worst_last.txt} "*SIGNOFF_VDDD is not set*"
+test::fails system_no_pairs_argument {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script} "*usage*"
+test::fails system_missing_pairs {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/no_such.txt} "*no_such.txt: no such file*"
 
 test::write_file $folder/unknown_node.txt "xdut.xa.xq1 xdut.ca xdut.ea\nxdut.xd.xq1 xdut.cd 0\n"
-test::fails system_missing_node {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/unknown_node.txt} "*no column for node xdut.cd*"
+test::fails system_missing_node {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/unknown_node.txt} "*no column for node xdut.cd*"
 
 test::write_file $folder/garbled.txt "xdut.xa.xq1 xdut.ca xdut.ea\nxdut.xc.xq1 xdut.cc\n"
-test::fails system_garbled_pairs {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/garbled.txt} "*line 2: expected instance collector emitter*"
+test::fails system_garbled_pairs {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/garbled.txt} "*line 2: expected instance collector emitter*"
 
 test::write_file $folder/empty.txt ""
-test::fails system_empty_pairs {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/empty.txt} "*no HBTs listed*"
+test::fails system_empty_pairs {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/empty.txt} "*no HBTs listed*"
 
 write_system $folder/system.dat 2e-6
-test::fails system_done_first {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*done rises*before rst_n*"
+test::fails system_done_first {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*done rises*before rst_n*"
 
 write_system $folder/system.dat 1
-test::fails system_done_never {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*done never rises*"
+test::fails system_done_never {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*done never rises*"
 
 test::write_table $folder/system.dat {time clk rst_n done v(xdut.ca)} {{0 1e-6} {0 1} {0 0} {0 1.2} {0 0}}
-test::fails system_rst_never {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*rst_n never rises*"
+test::fails system_rst_never {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*rst_n never rises*"
 
 test::write_file $folder/system.dat " time clk rst_n done\n 0 0 0 0\n 1e-6 1 1.2 x\n"
-test::fails system_garbled_data {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*line 3*not a number*"
+test::fails system_garbled_data {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*line 3*not a number*"
 
 file delete $folder/system.dat
-test::fails system_missing_data {refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*system.dat: no such file*"
+test::fails system_missing_data {test::refusal env SIGNOFF_DIR=$folder SIGNOFF_VDDD=1.2 $tclsh $script $folder/worst_last.txt} "*system.dat: no such file*"
 
 file delete -force $folder
