@@ -24,13 +24,29 @@ telemetry ADC.
               |                       |                    450 ohm, with a diode
               |                       |                    clamp between bases
       +-------+-----------------------+-------+
-      | trim_array: bits 0..5 and a half step,|   master QM from iref
-      | each steered to e1 or e2, rsil units  |   through a Widlar cell
+      | trim_array: bits 0..5 and a half step,|   Widlar cell and master QM,
+      | each steered to e1 or e2, rsil units; |   fed from iref through the
+      | switch rail replica MR, QR            |   bias mirrors
       +---------------------------------------+
   outp/outn -> strongarm -> level_down -> laktrim_cal (SAR at vddd)
   laktrim_cal -> level_up (vdd) -> cal, amp_rst, strobe
   laktrim_cal -> level_up (switch rail) -> code and half step
 ```
+
+The input pair and the trim array are drawn in Magic Tcl (layout/), and
+every run of the macro simulates their extracted netlists. The other blocks
+are xschem schematics, simulated with estimated wire loads on the nets
+between the blocks.
+
+| drawn block | size | area | picture |
+|---|---|---|---|
+| input_pair | 80.80 x 74.66 um | 6,033 um2 | doc/input_pair.png |
+| trim_array | 127.30 x 344.99 um | 43,917 um2 | doc/trim_array.png |
+
+The pair's 64 units sit in an 8 x 8 common centroid inside a ring of
+shorted dummies, with R_D on the axis and the trim taps on R_D's own
+terminals. The trim array's 136 rsil units lie in one field of equal strips,
+each chain spread symmetrically about the MSB's unit at the centre.
 
 ## Results
 
@@ -102,13 +118,23 @@ The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of the project. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending with its reason. The project also needs xschem,
-ngspice 45 with the d_cosim Icarus shim (ivlng), Icarus Verilog 13, Tcl 8.6,
-make and the ihp-sg13g2 PDK under `PDK_ROOT`.
+Magic 8.3, ngspice 45 with the d_cosim Icarus shim (ivlng), Icarus Verilog
+13, Tcl 8.6, make and the ihp-sg13g2 PDK under `PDK_ROOT`.
 
 | command | what it does |
 |---|---|
 | `make system` | builds everything and runs the main job, the whole-circuit calibration at typical with no mismatch; it prints the cycles to done, the code and the closed-loop offset |
-| `make check` | builds everything, runs the tests of the project's own code (`N passed, N failed`), then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make check` | builds everything, runs the tests of the project's own code (`N passed, N failed`) and the project's own LU.b and wide-metal measure on both drawn blocks, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the input pair and the trim array into build/gds (never committed) |
+| `make crossings` | runs the benches at the crossings of the operating ranges and the long mismatch runs, outside CI, and writes doc/crossings.rst |
+
+Three configurations are signed off: signoff/laktrim.toml holds every row of
+the specification's table and the project's own rows, and runs them on the
+extracted drawn blocks; signoff/input_pair.toml and signoff/trim_array.toml
+hold each drawn block's DRC, LVS, extraction and its own row (the pair's
+VCE under full-range input steps, the array's degeneration at 0 and 100 C).
+signoff/crossings/laktrim_crossings.toml adds the crossings as corners for
+`make crossings` and is not part of CI.
 
 `make blocks` runs the block benches in benches/blocks (StrongARM, level
 shifters, logic in d_cosim); they are design benches and are not part of CI.
@@ -138,9 +164,10 @@ which the six system runs are the largest share.
 | path | contents |
 |---|---|
 | cells/ | leaf schematics (xschem), the top levels laktrim.spice and laktrim_core.spice, the logic wrapper laktrim_logic.spice, and the scripts that type out the two regular arrays (input_pair.tcl, trim_array.tcl) |
+| layout/ | the Magic Tcl scripts that draw the input pair and the trim array, and their shared drawing steps |
 | rtl/ | laktrim_cal, the calibration logic |
 | benches/ | the sign-off benches and the block benches |
-| scripts/ | Tcl measurement code used by the benches |
-| tests/ | tests of the measurement code and the logic, and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| scripts/ | Tcl measurement code used by the benches, the LU.b and wide-metal measure, the layout picture script and the crossing runner |
+| tests/ | tests of the project's own code and the logic, their drawn and written cases, and the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review, the design notes, the crossing record and the layout pictures |
