@@ -140,24 +140,26 @@ signoff/crossings/laktrim_crossings.toml adds the crossings as corners for
 shifters, logic in d_cosim); they are design benches and are not part of CI.
 
 CPU time of one run of each bench at tt with no mismatch, from
-`/usr/bin/time signoff sim signoff/laktrim.toml BENCH --corner tt --samples 0`
-at commit 5451e3e (user seconds; one ngspice thread a run):
+`/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at
+commit 6c4e733 (user seconds of the whole command, which includes signoff
+extracting the drawn blocks; one ngspice thread a run):
 
-| bench | CPU s | what it runs |
-|---|---|---|
-| ac | 3.4 | .ac, differential gain, bandwidth and loop phase margin |
-| cmfb | 2.6 | .ac of the common-mode loop broken at the CMFB output |
-| noise | 3.3 | .noise at 1 MHz |
-| power | 6.4 | 3 us transient in the held state |
-| startup | 18.6 | supply ramp and settling of bias and common mode |
-| trim | 12.1 | search on the transistors with ideal decisions, closed-loop offset |
-| drift | 13.4 | search at 27 C, offset at 0 and 100 C with the code held |
-| degen | 2.6 | operating point of every trim source |
-| overload | 21.9 | 7 us transient of full-range input overload |
-| system | 177.4 | whole circuit with the logic through d_cosim: power-up, calibration, closed-loop offset, overload |
-
-The whole `signoff run` took 7.5 minutes on 8 cores (45.6 CPU minutes), of
-which the six system runs are the largest share.
+| bench | configuration | CPU s | what it runs |
+|---|---|---|---|
+| ac | laktrim | 12.3 | .ac, differential gain, bandwidth and loop phase margin |
+| cmfb | laktrim | 9.6 | .ac of the common-mode loop broken at the CMFB output |
+| noise | laktrim | 9.5 | .noise at 1 MHz |
+| power | laktrim | 13.7 | 3 us transient in the held state |
+| startup | laktrim | 67.3 | supply ramp and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
+| trim | laktrim | 23.1 | search on the transistors with ideal decisions, closed-loop offset |
+| drift | laktrim | 24.1 | search at 27 C, offset at 0 and 100 C with the code held |
+| drift_plus, drift_minus | laktrim | 33.8, 33.5 | the same with the pair unbalanced by eight unit areas either way |
+| transfer | laktrim | 139.7 | closed-loop offset at all 64 codes (transient, 100 ns a code), spans at 0 and 100 C |
+| degen | laktrim | 9.8 | operating point of every trim source, mirror margins at 3.0 V and 100 C |
+| overload | laktrim | 57.2 | 11.5 us transient of differential and common-mode input overload |
+| system | laktrim | 334.7 | whole circuit with the logic through d_cosim: power-up, calibration, closed-loop offset, overload |
+| pair | input_pair | 24.0 | the drawn pair in the core, each input stepped across the supply in 10 ns |
+| array | trim_array | 3.5 | operating point of the drawn array alone, fed by the bias block |
 
 ## Layout of the project
 
