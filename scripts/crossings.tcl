@@ -84,13 +84,13 @@ proc run_job {out job} {
     return [list $name $command $printed [array get runs] [expr {[clock seconds] - $start}]]
 }
 
-proc write_report {path results} {
+proc write_report {path results commit} {
     set channel [open $path w]
     puts $channel "Crossings"
     puts $channel "========="
     puts $channel ""
     puts $channel "Written by scripts/crossings.tcl (\`make crossings\`), which ran each job"
-    puts $channel "below on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit [exec git rev-parse --short HEAD]."
+    puts $channel "below, starting $commit."
     puts $channel "Each job is one signoff sim; its output is quoted whole, so every"
     puts $channel "figure is here, met or not. A row that a job names was judged at the"
     puts $channel "job's own corner. CPU time is the user and system time of each"
@@ -135,6 +135,10 @@ proc main {arguments} {
         set pattern *
     }
     file mkdir $out
+    set commit "on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit [exec git rev-parse --short HEAD]"
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
     set results {}
     foreach job $jobs {
         if {![string match $pattern [lindex $job 0]]} {
@@ -143,7 +147,7 @@ proc main {arguments} {
         puts "crossings: [lindex $job 0]"
         lappend results [run_job $out $job]
     }
-    write_report $report $results
+    write_report $report $results $commit
 }
 
 if {[catch {main $argv} message]} {
