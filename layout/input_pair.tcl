@@ -110,7 +110,9 @@ proc dummy {x y} {
 }
 
 for {set column -1} {$column <= 8} {incr column} {
-    dummy [column_x $column] [row_y -1]
+    if {$column ni {3 4}} {
+        dummy [column_x $column] [row_y -1]
+    }
     dummy [column_x $column] [row_y 8]
 }
 for {set row 0} {$row < 8} {incr row} {
@@ -118,8 +120,8 @@ for {set row 0} {$row < 8} {incr row} {
     dummy [column_x 8] [row_y $row]
 }
 
-# diode-connected clamps in row -2, collector and base joined on Metal1 and
-# each terminal straight up to its bus, the right half mirrored
+# diode-connected clamps, collector and base joined on Metal1 and each
+# terminal straight up or down to its bus, the right half mirrored
 proc clamp {x y sign joined emitter} {
     if {$sign < 0} {
         place npn13G2 $x $y
@@ -134,14 +136,21 @@ proc clamp {x y sign joined emitter} {
     rect m1 [expr {$x + $sign * 0.6}] [expr {$y + 1.01}] $inner [expr {$y + 1.9}]
     set tap [expr {$x + $sign * 0.8}]
     stack $tap [expr {$y + 1.7}]
-    to_bus $joined $tap [expr {$y + 1.5}]
+    to_bus $joined $tap [expr {$y + 1.7 + ($::bus_y($joined) > $y + 1.7 ? -0.2 : 0.2)}]
     square via2 $x $y 0.15
-    to_bus $emitter $x [expr {$y - 0.15}]
+    to_bus $emitter $x [expr {$y + ($::bus_y($emitter) > $y ? -0.15 : 0.15)}]
 }
 
 set clamp_y [row_y -2]
 clamp [column_x 3] $clamp_y -1 c1 e1
 clamp [column_x 4] $clamp_y 1 c2 e2
+
+# emitter-base clamps in the two middle places of the bottom dummy row, the
+# same cell as the dummies they replace, so the array's edge stays alike;
+# each faces the other way from the clamp below it, so that their runs to
+# the buses take different tracks
+clamp [column_x 3] [row_y -1] 1 e1 b1
+clamp [column_x 4] [row_y -1] -1 e2 b2
 foreach column {2 1 0 -1} mirror {5 6 7 8} {
     clamp [column_x $column] $clamp_y -1 b1 b2
     clamp [column_x $mirror] $clamp_y 1 b2 b1
