@@ -257,3 +257,34 @@ core-only deck, a pulse source connected to nothing set off the same ringing
 in the saturated pair with steps up to 2 ns, and one 17 mV dip at each edge
 with 10 ps steps, so the response is numerical. The clock source now stops
 after its 85 cycles.
+
+Reverse emitter-base bias in a common-mode fall
+-----------------------------------------------
+
+The overload bench's common-mode segment (both inputs from vdd to vss in
+10 ns) left the pair's emitters 1.16 V above the bases at fast_hot and
+1.26 V at ff with slow passives, 3.6 V and 100 C, against the project's
+1.0 V row (``make crossings`` from commit 24d4751, and ``signoff sim
+signoff/laktrim.toml overload --corner fast_hot``). The base clamps only hold
+the two bases together, and in a common-mode fall the collector clamps QC1
+and QC2 discharge the collectors into the emitters, which holds them up
+while the tail alone pulls them down. A diode-connected npn13G2 from each
+emitter to its own base (QE1, QE2), drawn in two places of the bottom dummy
+row, now holds the reverse bias to 0.76 to 0.79 V at both (commit 80dea93).
+In operation these clamps sit reverse biased by one Vbe.
+
+A whole-circuit draw stopped during calibration when hot
+--------------------------------------------------------
+
+One of the three whole-circuit draws at ff with slow passives, 3.6 V and
+100 C (seed 4005, sample 40050002) stopped on 'timestep too small' at
+7.0021 us, 2 ns after a clock edge during the search, at the internal
+collector node of the MSB's HBT (``make crossings`` from commit 24d4751).
+At that point the MSB conducted to e1 at 1.37 V with its switch in triode
+(0.10 V across it) and its collector 0.39 V above its emitter, the
+base-collector junction forward by 0.36 V. The same deck from 6.95 us with
+every vector saved ran through, so the stop depends on the time-step
+history at a bit close to saturation. This is open (signoff/pending,
+crossings): more headroom for the MSB at 100 C would take it away, by a
+wider MSB switch pair or a higher rail with the margin of its source
+restored, and both change the drawn trim array.
