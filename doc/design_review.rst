@@ -214,7 +214,8 @@ logic bench, which are not built yet.
        (design notes, 'Whole-circuit runs stopped in the overload segment').
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
-       (doc/crossings.rst)
+       (doc/crossings.rst); one draw at ff with slow passives, 3.6 V and
+       100 C still stops during the search and stands in signoff/pending
    * - F5
      - Slow MOS with fast rsil at 0 C left the smallest source 0.513 V.
      - minor
@@ -256,3 +257,17 @@ logic bench, which are not built yet.
        no step above 0.32 mV at 27 C; at tt on the extracted blocks the mean
        step is 0.270 mV and the largest 0.303 mV (commit aeef108).
      - transfer bench, rows trim_step_mean and trim_step_max at every corner
+   * - C1
+     - Found by the common-mode overload that F6 asked for: both inputs
+       falling from 3.6 V in 10 ns leave the emitters 1.16 V (fast_hot) to
+       1.26 V (ff with slow passives, 100 C) above the bases, because the
+       collector clamps hold the emitters up.
+     - moderate
+     - Emitter-base clamps QE1 and QE2 hold it to 0.76 to 0.79 V (commit
+       80dea93).
+     - overload bench, row vbe_reverse at every corner
+
+Other power-up orders were run once outside CI on the extracted blocks
+(iref rising with vdd, vddd and vcm 1 us later): the outputs settle within
+10 mV of vcm in 2.14 us at slow_cold, 1.36 us at fast_hot and 1.47 us at ss
+with fast passives and 0 C.
