@@ -267,7 +267,9 @@ logic bench, which are not built yet.
        80dea93).
      - overload bench, row vbe_reverse at every corner
 
-Other power-up orders were run once outside CI on the extracted blocks
-(iref rising with vdd, vddd and vcm 1 us later): the outputs settle within
+Another power-up order was run once outside CI on the extracted blocks,
+with a one-off deck made from the start-up bench at commit 24d4751, before
+the clamps QE1 and QE2 (iref rising with vdd, vddd and vcm 1 us later): the
+outputs settle within
 10 mV of vcm in 2.14 us at slow_cold, 1.36 us at fast_hot and 1.47 us at ss
 with fast passives and 0 C.
