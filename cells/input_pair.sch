@@ -410,15 +410,27 @@ C {devices/lab_pin.sym} 1380 900 0 0 {name=l310 lab=c2}
 C {devices/lab_pin.sym} 1420 930 0 1 {name=l311 lab=e2}
 C {devices/lab_pin.sym} 1420 900 0 1 {name=l312 lab=vss}
 T {same clamp for c2} 1360 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1900 900 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1900 900 0 0 {name=QE1A model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1920 870 0 1 {name=l313 lab=e1}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l314 lab=e1}
 C {devices/lab_pin.sym} 1920 930 0 1 {name=l315 lab=b1}
 C {devices/lab_pin.sym} 1920 900 0 1 {name=l316 lab=vss}
 T {emitter-base clamp: when both inputs fall together faster than the tail can pull the emitters down, it holds the reverse bias to one diode drop} 1860 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2400 900 0 0 {name=QE2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2420 870 0 1 {name=l317 lab=e2}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l318 lab=e2}
-C {devices/lab_pin.sym} 2420 930 0 1 {name=l319 lab=b2}
-C {devices/lab_pin.sym} 2420 900 0 1 {name=l320 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QE1B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2120 870 0 1 {name=l317 lab=e1}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l318 lab=e1}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l319 lab=b1}
+C {devices/lab_pin.sym} 2120 900 0 1 {name=l320 lab=vss}
+T {second unit: the operating point of the whole amplifier failed at tt with one unit a side (NaN in the self-heating limiter)} 2060 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 900 0 0 {name=QE2A model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=l321 lab=e2}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l322 lab=e2}
+C {devices/lab_pin.sym} 2420 930 0 1 {name=l323 lab=b2}
+C {devices/lab_pin.sym} 2420 900 0 1 {name=l324 lab=vss}
 T {same clamp for Q2} 2360 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2600 900 0 0 {name=QE2B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2620 870 0 1 {name=l325 lab=e2}
+C {devices/lab_pin.sym} 2580 900 0 0 {name=l326 lab=e2}
+C {devices/lab_pin.sym} 2620 930 0 1 {name=l327 lab=b2}
+C {devices/lab_pin.sym} 2620 900 0 1 {name=l328 lab=vss}
+T {same clamp for Q2} 2560 945 0 0 0.2 0.2 {}

@@ -42,7 +42,9 @@ schematic::rsil RD2 400 900 {ce e2} 4e-6 10.45e-6 vss "other half, same geometry
 # overload clamps
 schematic::npn QC1 900 900 {c1 c1 e1 vss} "diode clamp: c1 discharges into e1 when an overload falls quickly, so VCE stays below 1 V"
 schematic::npn QC2 1400 900 {c2 c2 e2 vss} "same clamp for c2"
-schematic::npn QE1 1900 900 {e1 e1 b1 vss} "emitter-base clamp: when both inputs fall together faster than the tail can pull the emitters down, it holds the reverse bias to one diode drop"
-schematic::npn QE2 2400 900 {e2 e2 b2 vss} "same clamp for Q2"
+schematic::npn QE1A 1900 900 {e1 e1 b1 vss} "emitter-base clamp: when both inputs fall together faster than the tail can pull the emitters down, it holds the reverse bias to one diode drop"
+schematic::npn QE1B 2100 900 {e1 e1 b1 vss} "second unit: the operating point of the whole amplifier failed at tt with one unit a side (NaN in the self-heating limiter)"
+schematic::npn QE2A 2400 900 {e2 e2 b2 vss} "same clamp for Q2"
+schematic::npn QE2B 2600 900 {e2 e2 b2 vss} "same clamp for Q2"
 
 schematic::write [file join [file dirname [info script]] input_pair.sch]

@@ -273,6 +273,34 @@ emitter to its own base (QE1, QE2), drawn in two places of the bottom dummy
 row, now holds the reverse bias to 0.76 to 0.79 V at both (commit 80dea93).
 In operation these clamps sit reverse biased by one Vbe.
 
+Operating point lost with one emitter-base clamp a side
+--------------------------------------------------------
+
+With one clamp unit a side the common-mode loop bench found no operating
+point at tt in CI (run from a clean clone at commit bb3da5b): gmin and
+source stepping stopped on a NaN in the HBT self-heating temperature
+limiter, while slow_cold, fast_hot and ss with fast passives converged. The
+same deck converged at 26 and 28 C and at 3.25 and 3.35 V, so the failure
+is an isolated point of the stepping path, and the kit's self-heating model
+is known to stall in devices at zero current, which a clamp always is in
+operation. Moving the clamps to the pins converged at tt but failed at
+slow_cold, and raised the pin current in a differential overload to 3.8 mA,
+so they stay at the bases. Each side now has two clamp units (QE1A, QE1B,
+QE2A, QE2B), which halves the current density in a common-mode fall. On the
+extracted pair the common-mode loop and ac decks then converged at all nine
+corners and crossings that were tried (tt, slow_cold, fast_hot, ss with fast
+passives at 0 C, and ss and ff at 3.0 V and 100 C with typical, slow and
+fast passives) and at six points around tt (one-off decks made from the
+cmfb and ac benches at commit bb3da5b). The emitters' reverse bias in the
+common-mode fall is then 0.736 V at fast_hot (``signoff sim
+signoff/laktrim.toml overload --corner fast_hot`` on the drawn pair of the
+commit that added the second units). This is a choice made on those runs, and a
+stepping path that meets the same NaN elsewhere is not excluded by them.
+The outer two units cross sides in the layout (Q2's in column 2, Q1's in
+column 5), because the base clamp below each ends its emitter run on the
+bus of the other base under the clamp's own emitter, and the first drawing
+shorted b1 to b2 there, which LVS found.
+
 A whole-circuit draw stopped during calibration when hot
 --------------------------------------------------------
 

@@ -110,7 +110,7 @@ proc dummy {x y} {
 }
 
 for {set column -1} {$column <= 8} {incr column} {
-    if {$column ni {3 4}} {
+    if {$column ni {2 3 4 5}} {
         dummy [column_x $column] [row_y -1]
     }
     dummy [column_x $column] [row_y 8]
@@ -145,12 +145,16 @@ set clamp_y [row_y -2]
 clamp [column_x 3] $clamp_y -1 c1 e1
 clamp [column_x 4] $clamp_y 1 c2 e2
 
-# emitter-base clamps in the two middle places of the bottom dummy row, the
-# same cell as the dummies they replace, so the array's edge stays alike;
-# each faces the other way from the clamp below it, so that their runs to
-# the buses take different tracks
+# emitter-base clamps, two units a side, in the four middle places of the
+# bottom dummy row, the same cell as the dummies they replace, so the array's
+# edge stays alike; each faces the other way from the clamp below it, so that
+# their runs to the buses take different tracks. The outer two cross sides,
+# because the base clamp below each ends its emitter run on the bus of the
+# other base, right under the clamp's own emitter.
 clamp [column_x 3] [row_y -1] 1 e1 b1
 clamp [column_x 4] [row_y -1] -1 e2 b2
+clamp [column_x 2] [row_y -1] 1 e2 b2
+clamp [column_x 5] [row_y -1] -1 e1 b1
 foreach column {2 1 0 -1} mirror {5 6 7 8} {
     clamp [column_x $column] $clamp_y -1 b1 b2
     clamp [column_x $mirror] $clamp_y 1 b2 b1
