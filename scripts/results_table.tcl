@@ -15,7 +15,7 @@ if {[lindex $argv 0] eq "-rst"} {
 }
 if {[llength $argv] < 3} {
     puts stderr $usage
-    exit 2
+    exit 1
 }
 lassign $argv folder run
 set limit_files [lrange $argv 2 end]
@@ -81,7 +81,8 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     exit 1
 }
 foreach line [lrange $lines 1 end] {
-    if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]+),} $line -> row where value]} {
+    if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]+),} $line -> row where value]
+            || ![string is double -strict $value]} {
         puts stderr "unparsed line in values.csv: $line"
         exit 1
     }
@@ -89,6 +90,12 @@ foreach line [lrange $lines 1 end] {
     if {$corner ni $corners} { lappend corners $corner }
     lappend values($row,$corner) $value
 }
+set first [lmap corner {tt slow_cold fast_hot} {
+    expr {$corner in $corners ? $corner : [continue]}
+}]
+set corners [concat $first [lmap corner $corners {
+    expr {$corner in $first ? [continue] : $corner}
+}]]
 
 proc number {value} {
     if {$value == round($value)} { return [expr {round($value)}] }
