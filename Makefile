@@ -93,6 +93,12 @@ build/blocks/%.log: benches/blocks/%.sp all
 system: all
 	signoff sim signoff/laktrim.toml system --corner tt --samples 0
 
+# the stock OpenROAD flow on the calibration logic, in build/flow
+flow:
+	tclsh scripts/flow.tcl
+
+.PHONY: flow
+
 # the crossings of the operating ranges and long mismatch runs, outside CI;
 # the report is committed
 crossings: all
