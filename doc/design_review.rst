@@ -263,8 +263,10 @@ logic bench, which are not built yet.
        1.26 V (ff with slow passives, 100 C) above the bases, because the
        collector clamps hold the emitters up.
      - moderate
-     - Emitter-base clamps QE1 and QE2 hold it to 0.76 to 0.79 V (commit
-       80dea93).
+     - Emitter-base clamps hold it to 0.76 to 0.79 V (commit 80dea93), now
+       two units a side (QE1A, QE1B, QE2A, QE2B) because with one the common-mode
+       loop bench found no operating point at tt; 0.736 V at fast_hot on the
+       drawn pair (commit 0dd479e).
      - overload bench, row vbe_reverse at every corner
 
 Another power-up order was run once outside CI on the extracted blocks,
