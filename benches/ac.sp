@@ -56,5 +56,6 @@ let pm_deg = 180 + phase_ugb
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
+wrdata ac.dat gain_db phase
 .endc
 .end

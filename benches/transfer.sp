@@ -54,6 +54,16 @@ echo "step_mean_mv = $&step_mean_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 
+* the curve for the datasheet, offset against code
+let curve = offset
+set transient = $curplot
+setplot new
+let code = vector(64)
+let offset_mv = {$transient}.curve
+setscale code
+wrdata transfer.dat offset_mv
+setplot $transient
+
 * span at the ends of the temperature range, printed only: the correction
 * is PTAT by design
 foreach celsius 0 100
