@@ -123,3 +123,16 @@ clean:
 	rm -rf build
 
 .PHONY: all netlists logic hbt_probes layout rules blocks system test check clean crossings
+# results table of README and datasheet, and the datasheet's curves, from
+# one whole sign-off run: make datasheet RUN_NAME="commit abc1234"
+RUN_FOLDER ?= build/signoff/laktrim
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME"; exit 1; }
+	tclsh scripts/results_table.tcl $(RUN_FOLDER) "$(RUN_NAME)" \
+	  signoff/laktrim.limits.toml signoff/laktrim.toml > build/results.md
+	tclsh scripts/results_table.tcl -rst $(RUN_FOLDER) "$(RUN_NAME)" \
+	  signoff/laktrim.limits.toml signoff/laktrim.toml > build/results.rst
+	tclsh scripts/splice.tcl README.md '<!-- results begin -->' '<!-- results end -->' < build/results.md
+	tclsh scripts/splice.tcl doc/datasheet.rst '.. results begin' '.. results end' < build/results.rst
+	tclsh scripts/datasheet_plots.tcl $(RUN_FOLDER) doc "$(RUN_NAME)"
+.PHONY: datasheet
