@@ -99,6 +99,13 @@ flow:
 
 .PHONY: flow
 
+# the logic bench around the model and the reset test, in build/logic_bench
+logic_bench:
+	tclsh scripts/logic_bench.tcl
+	tclsh scripts/reset_test.tcl
+
+.PHONY: logic_bench
+
 # the crossings of the operating ranges and long mismatch runs, outside CI;
 # the report is committed
 crossings: all
@@ -123,6 +130,7 @@ clean:
 	rm -rf build
 
 .PHONY: all netlists logic hbt_probes layout rules blocks system test check clean crossings
+
 # results table of README and datasheet, and the datasheet's curves, from
 # one whole sign-off run: make datasheet RUN_NAME="commit abc1234"
 RUN_FOLDER ?= build/signoff/laktrim

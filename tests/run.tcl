@@ -161,8 +161,9 @@ proc test::main {} {
         }
     }
 
+    # logic_bench:CASE rows belong to the logic bench, which reads them itself
     dict for {name reason} $misses {
-        if {$name ni $seen} {
+        if {$name ni $seen && ![string match logic_bench:* $name]} {
             puts "FAIL $name: listed miss was not run"
             incr failed
         }

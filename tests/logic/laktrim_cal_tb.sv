@@ -23,6 +23,7 @@ module laktrim_cal_tb #(parameter int N_AMP = 6);
   int failed = 0;
 
   laktrim_cal #(.N_AMP(N_AMP)) dut (.*);
+  laktrim_schedule #(.N_AMP(N_AMP)) schedule (.*);
 
   function automatic outputs_t sample();
     return {cal, amp_rst, strobe, trim, half_on_e1, done};
@@ -261,6 +262,7 @@ module laktrim_cal_tb #(parameter int N_AMP = 6);
 
     // reset from power-up, before any clock edge
     #10 rst_n = 1'b0;
+    schedule.enable = 1'b1;
     #1 now = sample();
     check(!$isunknown(now) && now === RESET_OUTPUTS,
           $sformatf("outputs known in reset before any clock, %b", now));
@@ -303,6 +305,9 @@ module laktrim_cal_tb #(parameter int N_AMP = 6);
     clk_run = 1'b0;
     #1 check(sample() === RESET_OUTPUTS, "reset asserts with clk stopped");
     #500 check(sample() === RESET_OUTPUTS, "outputs hold in reset with clk stopped");
+
+    check(schedule.errors() == 0,
+          $sformatf("reference schedule of the logic bench, %0d errors", schedule.errors()));
 
     $display("checks: %0d passed, %0d failed", passed, failed);
     $finish;
