@@ -1,5 +1,7 @@
 `timescale 1ns / 1ps
 
+// C_OUT is the whole capacitance of one output, the specification's 2 pF
+// load included, because a real-valued pin carries no load
 module laktrim_rnm #(
   parameter real GM = 8.4e-3,
   parameter real ROUT = 8.3e5,
@@ -174,11 +176,17 @@ module laktrim_rnm #(
     outn = vcm_out - 0.5 * vod;
   endtask
 
+  // a step that a testbench changes takes effect after the wait in hand
+  event stepped;
+
   initial begin
+    real dt;
     #0;
     forever begin
-      #(step_ns);
-      advance(step_ns * 1e-9);
+      dt = step_ns;
+      #(dt);
+      advance(dt * 1e-9);
+      -> stepped;
     end
   end
 
