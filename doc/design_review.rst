@@ -242,6 +242,16 @@ logic bench, which are not built yet.
        wide. MPR keeps 0.39 V at slow_cold, 3.0 V and 100 C.
      - degen bench, row mirror_margin (at least 0.3 V at 3.0 V and 100 C
        on every corner's process)
+   * - F9
+     - An integration count one short still calibrates within the offset
+       limit in 64 cycles, so a logic bench that checks codes and offsets
+       alone passes it.
+     - moderate
+     - The logic bench compares every output cycle by cycle with a reference
+       schedule (synchroniser release, amp_rst and strobe edges, done on
+       edge 51). With the count one short, 467 of its 468 cases fail, each
+       on done after 45 edges, and none on a wrong code (commit 7c003f3).
+     - logic bench, row logic_bench; fault integration_count_short
    * - F10
      - Metal in series with R_D is never extracted and would add 21 to
        28 % to every step.
