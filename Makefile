@@ -106,6 +106,14 @@ logic_bench:
 
 .PHONY: logic_bench
 
+# long records on the real-number model at each corner's parameters,
+# outside CI: calibration of drawn offsets and the transfer at every code
+MODEL_DRAWS ?= 2000
+model_records: all
+	tclsh scripts/model_records.tcl build/model/records doc/records $(MODEL_DRAWS)
+
+.PHONY: model_records
+
 # the crossings of the operating ranges and long mismatch runs, outside CI;
 # the report is committed
 crossings: all
