@@ -71,7 +71,6 @@ set logic_high = "$&level"
 alter vinp acmag = 0.5
 alter vinn acmag = 0.5
 ac dec 20 1e3 1e10
-rusage time
 let idiff = i(voutp) - i(voutn)
 let gm = real(idiff[0])
 set gm = "$&gm"
@@ -83,7 +82,6 @@ alter voutp acmag = 0.5
 alter voutn acmag = 0.5
 alter @voutn[acphase] = 180
 ac dec 20 1e3 1e10
-rusage time
 let yout = -(i(voutp) - i(voutn))
 let rout = 1 / real(yout[0])
 let susceptance = imag(yout)
@@ -213,9 +211,7 @@ while index < 8
 end
 
 let stop_time = 16 * window
-rusage time
 tran 0.5n $&stop_time
-rusage time
 let idiff = i(voutp) - i(voutn)
 let vid = v(inp) - v(inn)
 let null = vector(8)
@@ -254,6 +250,5 @@ echo "param bit_step3 $&bit_step3"
 echo "param bit_step4 $&bit_step4"
 echo "param bit_step5 $&bit_step5"
 echo "param half_step $&half_step"
-echo nulls $&null
 .endc
 .end
