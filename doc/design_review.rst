@@ -242,6 +242,17 @@ logic bench, which are not built yet.
        wide. MPR keeps 0.39 V at slow_cold, 3.0 V and 100 C.
      - degen bench, row mirror_margin (at least 0.3 V at 3.0 V and 100 C
        on every corner's process)
+   * - F8
+     - The model's agreement row took the transistors' unity-gain bandwidth
+       from another bench's run, which no bench can read, so the row could
+       not run.
+     - moderate
+     - The model bench runs the transistors' ac deck itself at its own
+       corner, after the block decks that give the model its parameters;
+       the model reads none of the figures it is compared on. The model's
+       bandwidth is within 1.3 to 2.5 % of the transistors' at the four
+       corners (commit d495d0b). The latch noise is a .noise estimate.
+     - model bench, row model_ugb_agreement
    * - F9
      - An integration count one short still calibrates within the offset
        limit in 64 cycles, so a logic bench that checks codes and offsets
