@@ -150,5 +150,7 @@ datasheet:
 	  signoff/laktrim.limits.toml signoff/laktrim.toml > build/results.rst
 	tclsh scripts/splice.tcl README.md '<!-- results begin -->' '<!-- results end -->' < build/results.md
 	tclsh scripts/splice.tcl doc/datasheet.rst '.. results begin' '.. results end' < build/results.rst
+	tclsh scripts/model_table.tcl $(RUN_FOLDER) "$(RUN_NAME)" > build/model_table.rst
+	tclsh scripts/splice.tcl doc/datasheet.rst '.. model begin' '.. model end' < build/model_table.rst
 	tclsh scripts/datasheet_plots.tcl $(RUN_FOLDER) doc "$(RUN_NAME)"
 .PHONY: datasheet

@@ -181,6 +181,38 @@ The input noise is an estimate from .noise of the amplifier in its held
 state. ngspice has no periodic noise analysis, and its devices are silent
 in a transient, so the noise of the clocked circuit is not simulated.
 
+Real-number model
+-----------------
+
+laktrim_rnm (model/laktrim_rnm.sv) is a SystemVerilog model with the
+macro's ports, the analog pins as real, for chip simulations in Icarus. It
+contains laktrim_cal, which drives it exactly as it drives the transistors.
+The differential output follows the pair's transconductance into the
+output node's resistance and capacitance, with a second pole at the cascode
+node, and is clipped at the output swing and slew limited by the tail
+current. The trim correction is the sum of the measured weights of the
+code's bits and the half step, so the overlap at every carry is kept. The
+common mode settles to vcm through its own pole. At each strobe the latch
+decides the sign of the output with its input-referred offset and a noise
+draw, whose sigma is an estimate from .noise, because devices are silent in
+a transient.
+
+The model bench takes every parameter from block simulations at its own
+corner and then runs the transistors' ac deck at the same corner. The model
+never reads the figures that it is compared on.
+
+.. model begin
+
+.. model end
+
+The model's phase margin reads about 10 degrees high, because it carries
+only the cascode node's pole. The phase margin and DC gain are printed and
+not gated.
+
+``make model_records`` calibrates 2000 drawn offsets across the span at the
+parameters of each corner and compares the model's transfer at every code
+with the transistors' transfer bench. Its results are in doc/records.
+
 Curves
 ------
 
