@@ -96,7 +96,9 @@ machine and not part of the project. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending with its reason. The project also needs xschem,
 Magic 8.3, ngspice 45 with the d_cosim Icarus shim (ivlng), Icarus Verilog
-13, Tcl 8.6, make and the ihp-sg13g2 PDK under `PDK_ROOT`.
+13, Tcl 8.6 with tcllib, make, OpenROAD and Yosys with the OpenROAD flow
+scripts under `FLOW_HOME`, and the ihp-sg13g2 PDK under `PDK_ROOT`.
+`make datasheet` also needs gnuplot, which CI does not use.
 
 | command | what it does |
 |---|---|
@@ -104,6 +106,10 @@ Magic 8.3, ngspice 45 with the d_cosim Icarus shim (ivlng), Icarus Verilog
 | `make check` | builds everything, runs the tests of the project's own code (`N passed, N failed`) and the project's own LU.b and wide-metal measure on both drawn blocks, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the input pair and the trim array into build/gds (never committed) |
 | `make crossings` | runs the benches at the crossings of the operating ranges and the long mismatch runs, outside CI, and writes doc/crossings.rst |
+| `make model_records` | calibrates 2000 drawn offsets on the real-number model at each corner's parameters and takes its transfer at every code, outside CI, into doc/records |
+| `make flow` | runs the stock OpenROAD flow on laktrim_cal into build/flow |
+| `make logic_bench` | runs the logic bench around the model and the reset test by hand |
+| `make datasheet RUN_NAME=...` | writes the results tables of this README and of doc/datasheet.rst, and the datasheet's curves, from the last whole sign-off run |
 
 Three configurations are signed off: signoff/laktrim.toml holds every row of
 the specification's table and the project's own rows, and runs them on the
@@ -137,6 +143,14 @@ extracting the drawn blocks; one ngspice thread a run):
 | system | laktrim | 334.7 | whole circuit with the logic through d_cosim: power-up, calibration, closed-loop offset, overload |
 | pair | input_pair | 24.0 | the drawn pair in the core, each input stepped across the supply in 10 ns |
 | array | trim_array | 3.5 | operating point of the drawn array alone, fed by the bias block |
+| model | laktrim | 76 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
+| logic | laktrim | 99 | logic bench: laktrim_cal around the model, 468 cases checked cycle by cycle |
+| reset | laktrim | 1 | Icarus reset test of laktrim_cal |
+| flow | laktrim | 129 | stock OpenROAD flow of laktrim_cal, slow and fast corners |
+
+The model, logic, reset and flow figures were taken from the runs of their
+benches' first commits (d495d0b, 7c003f3 and 5388246), not from the
+timing command above.
 
 ## Layout of the project
 
@@ -145,8 +159,10 @@ extracting the drawn blocks; one ngspice thread a run):
 | cells/ | leaf schematics (xschem), the top levels laktrim.spice and laktrim_core.spice, the logic wrapper laktrim_logic.spice, and the scripts that type out the two regular arrays (input_pair.tcl, trim_array.tcl) |
 | layout/ | the Magic Tcl scripts that draw the input pair and the trim array, and their shared drawing steps |
 | rtl/ | laktrim_cal, the calibration logic |
+| model/ | laktrim_rnm, the real-number model of the macro |
+| flow/ | the OpenROAD flow's configuration and constraints for laktrim_cal |
 | benches/ | the sign-off benches and the block benches |
 | scripts/ | Tcl measurement code used by the benches, the LU.b and wide-metal measure, the layout picture script and the crossing runner |
 | tests/ | tests of the project's own code and the logic, their drawn and written cases, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the design notes, the crossing record and the layout pictures |
+| doc/ | the datasheet and its curves, the design review, the design notes, the crossing record, the model's records and the layout pictures |
