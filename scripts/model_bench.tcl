@@ -105,6 +105,14 @@ set amp_names {gm rout c_out p2_hz i_tail reset_ohm vos_untrimmed
 set deck [compose [file join $root benches model amp.sp] $header $netlist amp]
 set model [parameters [simulate $deck] $amp_names amp]
 
+# common-mode loop pole and output swing
+set deck [compose [file join $root benches model cm_pole.sp] $header $netlist cm_pole]
+dict set model cm_pole_hz [dict get [parameters [simulate $deck] cm_pole_hz cm_pole] cm_pole_hz]
+set deck [compose [file join $root benches model swing.sp] $header $netlist swing]
+set swing [parameters [simulate $deck] {swing_low swing_top} swing]
+dict set model swing_low [dict get $swing swing_low]
+dict set model swing_top [dict get $swing swing_top]
+
 # latch noise, at the corner's own header
 set deck [compose [file join $root benches model latch_noise.sp] $header $netlist latch_noise]
 dict set model latch_noise [dict get [parameters [simulate $deck] latch_noise latch_noise] latch_noise]
@@ -178,6 +186,9 @@ puts "rout_kohm = [format %.5g [expr {1e-3 * [dict get $model rout]}]]"
 puts "c_out_pf = [format %.5g [expr {1e12 * [dict get $model c_out]}]]"
 puts "p2_mhz = [format %.5g [expr {1e-6 * [dict get $model p2_hz]}]]"
 puts "i_tail_ua = [format %.5g [expr {1e6 * [dict get $model i_tail]}]]"
+puts "cm_pole_mhz = [format %.5g [expr {1e-6 * [dict get $model cm_pole_hz]}]]"
+puts "swing_low_v = [format %.5g [dict get $model swing_low]]"
+puts "swing_top_v = [format %.5g [dict get $model swing_top]]"
 puts "reset_ohm = [format %.5g [dict get $model reset_ohm]]"
 puts "vos_untrimmed_mv = [format %.5g [expr {1e3 * [dict get $model vos_untrimmed]}]]"
 foreach bit {0 1 2 3 4 5} {
