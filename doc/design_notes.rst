@@ -316,3 +316,14 @@ history at a bit close to saturation. This is open (signoff/pending,
 crossings): more headroom for the MSB at 100 C would take it away, by a
 wider MSB switch pair or a higher rail with the margin of its source
 restored, and both change the drawn trim array.
+
+Current-density warnings in the model's swing deck
+--------------------------------------------------
+
+The model bench's swing deck at ss with fast passives and 0 C logs the
+kit's "Irb current density is greater than specified by jmax" for both
+halves of R_D, while its two operating points are found. The kit's rsil
+cards leave jmax at the model's default, 100 A/um, and the same rsil with
+2 mA through it in an operating point of its own gives no warning, so the
+warning comes from a Newton iterate and not from the solution, in which
+R_D carries at most the tail current (about 0.12 mA/um of width).
