@@ -312,10 +312,45 @@ At that point the MSB conducted to e1 at 1.37 V with its switch in triode
 (0.10 V across it) and its collector 0.39 V above its emitter, the
 base-collector junction forward by 0.36 V. The same deck from 6.95 us with
 every vector saved ran through, so the stop depends on the time-step
-history at a bit close to saturation. This is open (signoff/pending,
-crossings): more headroom for the MSB at 100 C would take it away, by a
-wider MSB switch pair or a higher rail with the margin of its source
-restored, and both change the drawn trim array.
+history at a bit close to saturation. More headroom for the MSB at 100 C
+would take it away, by a wider MSB switch pair or a higher rail with the
+margin of its source restored, and both change the drawn trim array. With
+the second emitter-base clamp units (commit 0dd479e) the same draw ran
+through in ``make crossings``, and so did the other two, so the stop moved
+with the time-step history and its cause is not removed.
+
+Draws outside CI's seeds that give no result
+--------------------------------------------
+
+``make crossings`` from commit 0dd479e (doc/crossings.rst) met two draws
+that give no result, both with seeds other than CI's. Neither stopped in
+the record from commit 24d4751, before the emitter-base clamps, and the hot
+draw above no longer stops, so these stops move with small changes of the
+netlist. They are open in signoff/pending (void_draws).
+
+The drift bench's search at fast_hot, sample 30030022, lost its operating
+point at its second trial code. Dynamic and true gmin stepping and source
+stepping failed, and the transient operating point stopped at the bias
+block's diode QCB. The first operating point of the same run logs a
+singular matrix at the internal base of a shorted dummy HBT of the pair
+(X39). In one-off copies of that deck the draw converged with the 42
+shorted dummies of the pair and trim array simulated without self-heating
+(selft=0), and with the plain Newton start in place of ``noopiter``; both
+found code 28 and vb = 1.435 V. Taking the dummies out of the netlist
+also converged, but on another draw (vb = 1.456 V, code 33), because the
+mismatch draws follow the order of the instances. The dummies carry no
+current, and the kit's self-heating is known to stall there, so their
+thermal nodes are the likely trigger. The extraction keeps every dummy, and
+an instance's selft does not survive it, so the mend must be in the
+circuit or in the options of every run, and neither is made yet.
+
+The whole-circuit run at slow_cold, sample 40010003, stopped on 'timestep
+too small' at 5.0001 us, 0.1 ns after a clock edge during the search, at
+bit 1's HBT. At 0 C and 3.0 V every conducting bit sits with its
+base-collector junction forward by about 0.3 V, because e1 is only
+vcm - Vbe (about 1.15 V) and the switch is in triode, so this is the same
+kind of stop as the hot one above, at a bit close to saturation when its
+switch changes.
 
 Current-density warnings in the model's swing deck
 --------------------------------------------------

@@ -214,8 +214,9 @@ logic bench, which are not built yet.
        (design notes, 'Whole-circuit runs stopped in the overload segment').
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
-       (doc/crossings.rst); one draw at ff with slow passives, 3.6 V and
-       100 C still stops during the search and stands in signoff/pending
+       (doc/crossings.rst, from commit 0dd479e); one drift draw at
+       fast_hot and one whole-circuit draw at slow_cold give no result and
+       stand in signoff/pending (void_draws)
    * - F5
      - Slow MOS with fast rsil at 0 C left the smallest source 0.513 V.
      - minor
