@@ -63,10 +63,11 @@ proc simulate {deck} {
     return $text
 }
 
-# 'param NAME VALUE' lines of a log, each one a finite number
-proc parameters {text names source} {
+# values of the lines of a log that match a pattern with two groups, name
+# and value, each one a finite number
+proc numbers {pattern text names source} {
     set values [dict create]
-    foreach {whole name value} [regexp -all -inline -line {^param (\w+) (\S+)$} $text] {
+    foreach {whole name value} [regexp -all -inline -line $pattern $text] {
         if {[catch {expr {double($value)}} number] || $number != $number} {
             fail "$source: $name is not a number ($value)"
         }
@@ -80,21 +81,14 @@ proc parameters {text names source} {
     return $values
 }
 
+# 'param NAME VALUE' lines of a log
+proc parameters {text names source} {
+    return [numbers {^param (\w+) (\S+)$} $text $names $source]
+}
+
 # figures 'NAME = VALUE' of a log
 proc figures {text names source} {
-    set values [dict create]
-    foreach {whole name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        if {[catch {expr {double($value)}} number] || $number != $number} {
-            fail "$source: $name is not a number ($value)"
-        }
-        dict set values $name $number
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            fail "$source: no $name"
-        }
-    }
-    return $values
+    return [numbers {^(\w+) = (\S+)$} $text $names $source]
 }
 
 file copy -force [file join $root benches blocks spiceinit] [file join $run .spiceinit]
