@@ -4,6 +4,8 @@ laktrim trim array degeneration of every source, and mirror headroom
 .control
 .include $ROOT/benches/trim_held.inc
 op
+* later operating points try Newton first and fall back to gmin stepping
+option noopiter=0
 
 let bit0_v = v(xdut.xtrim.be0)
 let bit1_v = v(xdut.xtrim.be1)

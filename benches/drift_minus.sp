@@ -11,6 +11,8 @@ laktrim drift near the end of the trim span, untrimmed offset about -6 mV
 .include $ROOT/build/bench/imbalance_minus.inc
 .include $ROOT/benches/trim_held.inc
 op
+* later operating points try Newton first and fall back to gmin stepping
+option noopiter=0
 let untrimmed_mv = 1e3 * (v(inp) - v(inn))
 echo "untrimmed_mv = $&untrimmed_mv"
 

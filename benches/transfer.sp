@@ -24,6 +24,8 @@ end
 let stair[0] = 0
 alter @vcode[pwl] = stair
 tran 10n 6.4u
+* later operating points try Newton first and fall back to gmin stepping
+option noopiter=0
 
 * offset over the last 20 ns of each code
 let vid = 1e3 * (v(inp) - v(inn))

@@ -362,3 +362,23 @@ cards leave jmax at the model's default, 100 A/um, and the same rsil with
 2 mA through it in an operating point of its own gives no warning, so the
 warning comes from a Newton iterate and not from the solution, in which
 R_D carries at most the tail current (about 0.12 mA/um of width).
+
+Operating point lost after the search in CI
+-------------------------------------------
+
+The first whole CI run after the second clamp units (from a clean clone at
+commit 068947c) ended SIGNOFF FAIL: the drift_plus bench at slow_cold lost
+its closed-loop operating point after the search (code 54), with gmin and
+source stepping failing and the transient operating point stopping at the
+bias block's QCB, the same kind of failure as the fast_hot draw under
+'Draws outside CI's seeds that give no result'. Every operating point had
+started from gmin stepping (``noopiter``), which the first point of each
+run needs (without it the common-mode loop bench at tt finds none). The
+benches with more than one analysis now turn ``noopiter`` off after their
+first operating point, so each later point tries Newton first and falls
+back to gmin stepping. One-off copies of both failing decks then converged:
+drift_plus at slow_cold found code 54 and held -148 uV, and the fast_hot
+drift draw found code 28 and held -135 uV, the code and vb that the same
+draw gives with the dummies simulated without self-heating. The option is a
+choice of the solver's path and leaves every tolerance as it was. The
+crossing record (commit 0dd479e) was run before it.
