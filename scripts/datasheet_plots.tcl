@@ -67,7 +67,7 @@ gnuplot "$style
 set output '[file join $out open_loop.png]'
 set multiplot layout 2,1
 set logscale x
-set format x '10^{%T}'
+set format x '1e%T'
 set xrange \[1e3:1e10\]
 set ylabel 'gain (dB)'
 set key top right
