@@ -44,8 +44,6 @@ cloadn outn 0 2p
 
 .control
 op
-* later operating points try Newton first and fall back to gmin stepping
-option noopiter=0
 ac dec 40 1e3 1e10
 let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
 let gain_db = vdb(gain)

@@ -40,8 +40,6 @@ cloadn outn 0 2p
 
 .control
 op
-* later operating points try Newton first and fall back to gmin stepping
-option noopiter=0
 ac dec 40 1e3 1e10
 let tv = -v(vcmfb_drive)/v(vcmfb_load)
 alter @vinject[acmag] = 0

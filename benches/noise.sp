@@ -40,8 +40,6 @@ cloadn outn 0 2p
 
 .control
 op
-* later operating points try Newton first and fall back to gmin stepping
-option noopiter=0
 noise v(outp,outn) vsp dec 20 1e5 1e7
 setplot noise1
 let en_nv_1mhz = 1e9*inoise_spectrum[20]

@@ -374,9 +374,14 @@ bias block's QCB, the same kind of failure as the fast_hot draw under
 'Draws outside CI's seeds that give no result'. Every operating point had
 started from gmin stepping (``noopiter``), which the first point of each
 run needs (without it the common-mode loop bench at tt finds none). The
-benches with more than one analysis now turn ``noopiter`` off after their
-first operating point, so each later point tries Newton first and falls
-back to gmin stepping. One-off copies of both failing decks then converged:
+benches that step through several operating points (trim, drift and its
+two span-end forms, degen and transfer) now turn ``noopiter`` off after
+their first operating point, so each later point tries Newton first and
+falls back to gmin stepping. The ac, cmfb and noise benches keep gmin
+stepping for the operating point of their small-signal analysis: with
+Newton first, the ac deck that the model bench runs at fast_hot logged a
+singular matrix on its way to the same solution, which the model bench
+counts as a failed simulation (CI from a clean clone at commit 680a93e). One-off copies of both failing decks then converged:
 drift_plus at slow_cold found code 54 and held -148 uV, and the fast_hot
 drift draw found code 28 and held -135 uV, the code and vb that the same
 draw gives with the dummies simulated without self-heating. The option is a
