@@ -212,6 +212,10 @@ logic bench, which are not built yet.
        reparse. The pair's collector rails moved to Metal2, off the emitter
        rails, and the system bench's clock source stops after its cycles
        (design notes, 'Whole-circuit runs stopped in the overload segment').
+       The benches that step through operating points try Newton first
+       after their first point (commit 680a93e), with which CI's
+       drift_plus point at slow_cold and the fast_hot drift draw below
+       converge in one-off runs.
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
        (doc/crossings.rst, from commit 0dd479e); one drift draw at
