@@ -213,9 +213,9 @@ logic bench, which are not built yet.
        rails, and the system bench's clock source stops after its cycles
        (design notes, 'Whole-circuit runs stopped in the overload segment').
        The benches that step through operating points try Newton first
-       after their first point (commit 680a93e), with which CI's
-       drift_plus point at slow_cold and the fast_hot drift draw below
-       converge in one-off runs.
+       after their first point (commit 680a93e). CI's drift_plus point at
+       slow_cold then converges (CI at that commit), and so does the
+       fast_hot drift draw below in a one-off run.
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
        (doc/crossings.rst, from commit 0dd479e); one drift draw at
