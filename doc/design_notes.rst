@@ -384,6 +384,10 @@ singular matrix on its way to the same solution, which the model bench
 counts as a failed simulation (CI from a clean clone at commit 680a93e). One-off copies of both failing decks then converged:
 drift_plus at slow_cold found code 54 and held -148 uV, and the fast_hot
 drift draw found code 28 and held -135 uV, the code and vb that the same
-draw gives with the dummies simulated without self-heating. The option is a
+draw gives with the dummies simulated without self-heating. The whole
+drift job of that record at fast_hot (24 samples, seed 3003) then ran
+without a void draw (``signoff sim signoff/laktrim.toml drift --corner
+fast_hot --samples 24 --seed 3003`` at commit 1d2a61c, worst 0.64 and
+0.75 uV/C). The option is a
 choice of the solver's path and leaves every tolerance as it was. The
 crossing record (commit 0dd479e) was run before it.

@@ -49,7 +49,7 @@ proc gnuplot {script} {
 
 set style "set terminal pngcairo size 640,400 font 'sans,10' noenhanced
 set grid
-set label 1 'run $run' at screen 0.99,0.02 right font 'sans,7'
+set label 1 'run $run' at screen 0.99,0.98 right font 'sans,7'
 "
 
 # open-loop gain and phase
@@ -125,10 +125,10 @@ if {[file size $table] == 0} {
 gnuplot "$style
 set output '[file join $out offset.png]'
 set xlabel 'offset before the search (mV)'
-set ylabel 'offset after the search (mV)'
-set yrange \[-0.5:0.5\]
+set ylabel 'magnitude of the offset after the search (mV)'
+set yrange \[0:0.6\]
 set key top left
-plot '$table' using 1:2 with points pointtype 7 pointsize 0.6 title 'trim bench samples, tt, slow_cold, fast_hot', 0.5 with lines dashtype 2 lc rgb 'gray40' title 'limit', -0.5 with lines dashtype 2 lc rgb 'gray40' notitle
+plot '$table' using 1:2 with points pointtype 7 pointsize 0.6 title 'trim bench samples, tt, slow_cold, fast_hot', 0.5 with lines dashtype 2 lc rgb 'gray40' title 'limit'
 "
 file delete $table
 

@@ -63,7 +63,52 @@ flow_route_violations are the project's own.
 
 <!-- results begin -->
 
+Results of commit 496d17a, CI from a clean clone. Each cell is the worst value at that corner.
+
+| row | limit | tt | slow_cold | fast_hot | ss_fast_passives_cold | source | status |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 66 dB | 76.70 | 77.50 | 73.02 | 73.72 | extracted | met |
+| unity_gain_bandwidth | at least 40 MHz | 126.3 | 115.0 | 125.4 | 166.4 | extracted | met |
+| phase_margin | at least 55 deg | 72.96 | 72.55 | 74.31 | 70.49 | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 70.24 | 71.99 | 67.42 | 68.06 | extracted | met |
+| offset_calibrated | at most 0.5 mV | 0.135 | 0.129 | 0.186 |  | extracted | met |
+| drift_to_cold | at most 4 uV/C | 0.65 | 0.647 | 0.685 |  | extracted | met |
+| drift_to_hot | at most 4 uV/C | 0.752 | 0.721 | 0.78 |  | extracted | met |
+| calibration_cycles | at most 64 cycles | 51 | 51 | 51 | 51 | extracted | met |
+| power | at most 6.6 mW | 2.81 |  |  |  | extracted | met |
+| input_noise | at most 8 nV/rtHz | 4.38 | 4.33 | 4.77 | 3.91 | extracted | printed (stretch) |
+| offset_sigma_untrimmed | at most 2 mV | 0.706 |  |  |  | extracted | printed (stretch) |
+| hbt_vce | at most 1.2 V | 0.821 | 0.86 | 0.743 | 0.845 | extracted | met |
+| whole_circuit_typical | at most 0.5 mV | 0.102 |  |  |  | extracted | met |
+| whole_circuit_corners | at most 0.5 mV | 0.0154 | 0.0139 | 0.0207 | 0.0183 | extracted | met |
+| startup | at most 3 us | 1.47 | 1.94 | 1.03 | 1.19 | extracted | met |
+| model_ugb_agreement | at most 10 % | 1.92 | 2.21 | 1.3 | 2.51 | model and extracted | met |
+| logic_bench | at most 0 | 0 |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 ns | 79.20 |  |  |  | routed logic | met |
+| flow_hold_slack | at least 0 ns | 0.118 |  |  |  | routed logic | met |
+| flow_route_violations | at most 0 | 0 |  |  |  | routed logic | met |
+| degeneration | at least 0.5 V | 0.596 | 0.61 | 0.578 |  | extracted | met |
+| drift_plus_cold | at most 4 uV/C | 0.413 | 0.35 | 0.612 |  | extracted | met |
+| drift_plus_hot | at most 4 uV/C | 0.53 | 0.501 | 0.698 |  | extracted | met |
+| drift_minus_cold | at most 4 uV/C | 0.924 | 0.861 | 1.12 |  | extracted | met |
+| drift_minus_hot | at most 4 uV/C | 1.05 | 1.02 | 1.21 |  | extracted | met |
+| startup_low_supply_hot | at most 3 us |  | 1.65 | 1.03 |  | extracted | met |
+| degeneration_crossing | at least 0.55 V |  |  |  | 0.572 | extracted | met |
+| mirror_margin | at least 0.3 V | 0.48 | 0.395 | 0.564 |  | extracted | met |
+| trim_span | at least 8 mV | 8.41 | 8.5 | 8.31 |  | extracted | met |
+| trim_step_mean | 0.25 to 0.28 mV | 0.27 | 0.272 | 0.266 |  | extracted | met |
+| trim_step_max | at most 0.32 mV | 0.303 | 0.306 | 0.299 |  | extracted | met |
+| overload_vce | at most 1.0 V | 0.849 | 0.875 | 0.785 |  | extracted | met |
+| vbe_reverse | at most 1.0 V | 0.849 | 0.875 | 0.785 |  | extracted | met |
+
 <!-- results end -->
+
+That run (`.ci/run` from a clean clone with an empty HOME, 17 minutes on 8
+cores) ended SIGNOFF PASS on all three configurations, with 6276 tests of
+the project's own code passed and every planted fault caught. signoff/pending
+still lists one open item of the project's own, void_draws: two mismatch
+draws outside CI's seeds that gave no result in the crossing runs.
 
 ## Ports
 
