@@ -218,9 +218,10 @@ logic bench, which are not built yet.
        fast_hot drift draw below in a one-off run.
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
-       (doc/crossings.rst, from commit 0dd479e); one drift draw at
-       fast_hot and one whole-circuit draw at slow_cold give no result and
-       stand in signoff/pending (void_draws)
+       (doc/crossings.rst, from commit 0dd479e); there one whole-circuit
+       draw at slow_cold gives no result and stands in signoff/pending
+       (void_draws), and a drift draw at fast_hot that gave none converges
+       since commit 680a93e
    * - F5
      - Slow MOS with fast rsil at 0 C left the smallest source 0.513 V.
      - minor
