@@ -571,12 +571,14 @@ Layout
 
 .. image:: input_pair.png
 
-The input pair, 80.80 x 74.66 um. Its 64 units sit in an 8 x 8 common
+The input pair, 80.80 x 74.66 um (scripts/layout_png.tcl on the layout of
+commit 0dd479e, unchanged since). Its 64 units sit in an 8 x 8 common
 centroid inside a ring of shorted dummies, with R_D on the axis of symmetry
 and the trim taps on R_D's own terminals.
 
 .. image:: trim_array.png
 
-The trim array, 127.30 x 344.99 um. Its rsil units lie in one field of
+The trim array, 127.30 x 344.99 um (scripts/layout_png.tcl on the layout of
+commit b474c2d, unchanged since). Its rsil units lie in one field of
 equal strips, each bit's units spread symmetrically about the centre of the
 field.

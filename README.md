@@ -188,14 +188,14 @@ extracting the drawn blocks; one ngspice thread a run):
 | system | laktrim | 334.7 | whole circuit with the logic through d_cosim: power-up, calibration, closed-loop offset, overload |
 | pair | input_pair | 24.0 | the drawn pair in the core, each input stepped across the supply in 10 ns |
 | array | trim_array | 3.5 | operating point of the drawn array alone, fed by the bias block |
-| model | laktrim | 76 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
+| model | laktrim | 82 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
 | logic | laktrim | 99 | logic bench: laktrim_cal around the model, 468 cases checked cycle by cycle |
 | reset | laktrim | 1 | Icarus reset test of laktrim_cal |
 | flow | laktrim | 129 | stock OpenROAD flow of laktrim_cal, slow and fast corners |
 
-The model, logic, reset and flow figures were taken from the runs of their
-benches' first commits (d495d0b, 7c003f3 and 5388246), not from the
-timing command above.
+The model, logic, reset and flow figures are the user and system time of
+single runs at commits 1ed3be4, 7c003f3 and 5388246, not of the timing
+command above.
 
 ## Layout of the project
 
