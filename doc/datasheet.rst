@@ -127,7 +127,8 @@ The inputs may go anywhere from vss to vdd in overload. Each input has a
 450 ohm rppd resistor in series, with a diode clamp between the two bases
 and a clamp from each emitter to its own base behind it, so a full-range
 overload draws up to about 3.4 mA into one pin and out of the other at
-3.6 V. No HBT exceeds 1.0 V collector to emitter in such an overload.
+3.6 V (3.38 mA in the overload bench at fast_hot, commit 496d17a). No HBT
+exceeds 1.0 V collector to emitter in such an overload (row overload_vce).
 
 Note that the gates of the hv devices see up to 3.6 V at the top of the
 supply range, above the 3.3 V gate rating of the process.
