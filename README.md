@@ -130,8 +130,9 @@ vdd rises first, vddd, vcm and iref follow within 1 us, and rst_n stays low
 for 3 us after that. While done is low both inputs must be undriven: the loop
 around the macro open and any signal source disconnected, because the input
 switches only shunt the inputs to vcm and a driven input would be trimmed in as
-offset. Each input pin has about 450 ohm in series and a diode clamp to the
-other input behind it, so a full-range overload draws up to about 3.4 mA. Gates of the hv devices see
+offset. Each input pin has about 450 ohm in series, with a diode clamp to
+the other input and one from each emitter to its own base behind it, so a
+full-range overload draws up to about 3.4 mA. Gates of the hv devices see
 up to 3.6 V at the top of the supply range, above their 3.3 V rating.
 
 ## Running it
