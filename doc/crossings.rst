@@ -2,7 +2,7 @@ Crossings
 =========
 
 Written by scripts/crossings.tcl (`make crossings`), which ran each job
-below, starting on 2026-12-25 at commit 0dd479e.
+below, starting on 2026-12-26 at commit eec0943.
 Each job is one signoff sim; its output is quoted whole, so every
 figure is here, met or not. A row that a job names was judged at the
 job's own corner. CPU time is the user and system time of each
@@ -13,7 +13,7 @@ short_slow_cold
 
 Command, 42 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner slow_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross/build/crossings/short_slow_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner slow_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_slow_cold
 
 Output::
 
@@ -34,22 +34,22 @@ Output::
 
 CPU time of each run::
 
-    ac         slow_cold_vicm_-0.1                           8.4 s
-    ac         slow_cold_vicm_0.0                            8.4 s
-    ac         slow_cold_vicm_0.1                            7.4 s
-    degen      slow_cold_vicm_-0.1                           8.4 s
-    degen      slow_cold_vicm_0.0                            8.4 s
-    degen      slow_cold_vicm_0.1                            9.4 s
-    trim       slow_cold_vicm_-0.1                          22.4 s
-    trim       slow_cold_vicm_0.0                           21.1 s
-    trim       slow_cold_vicm_0.1                           28.0 s
+    ac         slow_cold_vicm_-0.1                          10.3 s
+    ac         slow_cold_vicm_0.0                            7.3 s
+    ac         slow_cold_vicm_0.1                            5.3 s
+    degen      slow_cold_vicm_-0.1                          11.4 s
+    degen      slow_cold_vicm_0.0                            7.3 s
+    degen      slow_cold_vicm_0.1                            8.3 s
+    trim       slow_cold_vicm_-0.1                          25.3 s
+    trim       slow_cold_vicm_0.0                           26.1 s
+    trim       slow_cold_vicm_0.1                           27.4 s
 
 loops_slow_cold
 ---------------
 
-Command, 75 s wall::
+Command, 68 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner slow_cold --samples 0 -j 6 --out /tmp/cross/build/crossings/loops_slow_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner slow_cold --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_slow_cold
 
 Output::
 
@@ -66,17 +66,17 @@ Output::
 
 CPU time of each run::
 
-    cmfb       slow_cold                                     6.1 s
-    overload   slow_cold                                    69.7 s
-    startup    slow_cold                                    40.5 s
-    startup    slow_cold_temp_100_vdd_3.0                   50.5 s
+    cmfb       slow_cold                                     4.8 s
+    overload   slow_cold                                    63.3 s
+    startup    slow_cold                                    32.0 s
+    startup    slow_cold_temp_100_vdd_3.0                   36.0 s
 
 short_ff_hot_low
 ----------------
 
-Command, 49 s wall::
+Command, 39 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross/build/crossings/short_ff_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ff_hot_low
 
 Output::
 
@@ -97,22 +97,22 @@ Output::
 
 CPU time of each run::
 
-    ac         ff_hot_low_vicm_-0.1                          7.3 s
-    ac         ff_hot_low_vicm_0.0                           8.0 s
-    ac         ff_hot_low_vicm_0.1                           7.2 s
-    degen      ff_hot_low_vicm_-0.1                          8.0 s
-    degen      ff_hot_low_vicm_0.0                           8.7 s
-    degen      ff_hot_low_vicm_0.1                           8.3 s
-    trim       ff_hot_low_vicm_-0.1                         27.4 s
-    trim       ff_hot_low_vicm_0.0                          26.2 s
-    trim       ff_hot_low_vicm_0.1                          30.2 s
+    ac         ff_hot_low_vicm_-0.1                          8.6 s
+    ac         ff_hot_low_vicm_0.0                           7.6 s
+    ac         ff_hot_low_vicm_0.1                           7.6 s
+    degen      ff_hot_low_vicm_-0.1                          7.6 s
+    degen      ff_hot_low_vicm_0.0                           9.6 s
+    degen      ff_hot_low_vicm_0.1                           5.6 s
+    trim       ff_hot_low_vicm_-0.1                         24.1 s
+    trim       ff_hot_low_vicm_0.0                          24.5 s
+    trim       ff_hot_low_vicm_0.1                          23.2 s
 
 loops_ff_hot_low
 ----------------
 
-Command, 80 s wall::
+Command, 73 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_hot_low --samples 0 -j 6 --out /tmp/cross/build/crossings/loops_ff_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_hot_low --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ff_hot_low
 
 Output::
 
@@ -129,17 +129,17 @@ Output::
 
 CPU time of each run::
 
-    cmfb       ff_hot_low                                    4.2 s
-    overload   ff_hot_low                                   74.1 s
-    startup    ff_hot_low                                   35.6 s
-    startup    ff_hot_low_temp_100_vdd_3.0                  37.6 s
+    cmfb       ff_hot_low                                    4.0 s
+    overload   ff_hot_low                                   68.5 s
+    startup    ff_hot_low                                   34.2 s
+    startup    ff_hot_low_temp_100_vdd_3.0                  37.3 s
 
 short_ss_hot_low
 ----------------
 
-Command, 44 s wall::
+Command, 47 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross/build/crossings/short_ss_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ss_hot_low
 
 Output::
 
@@ -160,22 +160,22 @@ Output::
 
 CPU time of each run::
 
-    ac         ss_hot_low_vicm_-0.1                          8.1 s
-    ac         ss_hot_low_vicm_0.0                           8.2 s
-    ac         ss_hot_low_vicm_0.1                           7.9 s
-    degen      ss_hot_low_vicm_-0.1                          7.7 s
-    degen      ss_hot_low_vicm_0.0                           6.6 s
-    degen      ss_hot_low_vicm_0.1                           7.1 s
-    trim       ss_hot_low_vicm_-0.1                         22.4 s
-    trim       ss_hot_low_vicm_0.0                          25.9 s
-    trim       ss_hot_low_vicm_0.1                          26.5 s
+    ac         ss_hot_low_vicm_-0.1                          6.9 s
+    ac         ss_hot_low_vicm_0.0                           5.9 s
+    ac         ss_hot_low_vicm_0.1                           5.9 s
+    degen      ss_hot_low_vicm_-0.1                          6.9 s
+    degen      ss_hot_low_vicm_0.0                           8.9 s
+    degen      ss_hot_low_vicm_0.1                           5.9 s
+    trim       ss_hot_low_vicm_-0.1                         25.7 s
+    trim       ss_hot_low_vicm_0.0                          28.6 s
+    trim       ss_hot_low_vicm_0.1                          34.3 s
 
 loops_ss_hot_low
 ----------------
 
-Command, 76 s wall::
+Command, 63 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_hot_low --samples 0 -j 6 --out /tmp/cross/build/crossings/loops_ss_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_hot_low --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ss_hot_low
 
 Output::
 
@@ -193,16 +193,16 @@ Output::
 CPU time of each run::
 
     cmfb       ss_hot_low                                    5.6 s
-    overload   ss_hot_low                                   70.2 s
-    startup    ss_hot_low                                   39.8 s
-    startup    ss_hot_low_temp_100_vdd_3.0                  40.8 s
+    overload   ss_hot_low                                   58.0 s
+    startup    ss_hot_low                                   40.9 s
+    startup    ss_hot_low_temp_100_vdd_3.0                  43.9 s
 
 short_ss_fast_passives_cold
 ---------------------------
 
-Command, 40 s wall::
+Command, 41 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_fast_passives_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross/build/crossings/short_ss_fast_passives_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_fast_passives_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ss_fast_passives_cold
 
 Output::
 
@@ -223,22 +223,22 @@ Output::
 
 CPU time of each run::
 
-    ac         ss_fast_passives_cold_vicm_-0.1               4.8 s
-    ac         ss_fast_passives_cold_vicm_0.0                7.8 s
-    ac         ss_fast_passives_cold_vicm_0.1                5.9 s
-    degen      ss_fast_passives_cold_vicm_-0.1               7.9 s
-    degen      ss_fast_passives_cold_vicm_0.0                9.9 s
-    degen      ss_fast_passives_cold_vicm_0.1                6.8 s
-    trim       ss_fast_passives_cold_vicm_-0.1              22.7 s
-    trim       ss_fast_passives_cold_vicm_0.0               27.9 s
-    trim       ss_fast_passives_cold_vicm_0.1               21.0 s
+    ac         ss_fast_passives_cold_vicm_-0.1               6.5 s
+    ac         ss_fast_passives_cold_vicm_0.0                5.4 s
+    ac         ss_fast_passives_cold_vicm_0.1                7.5 s
+    degen      ss_fast_passives_cold_vicm_-0.1               8.5 s
+    degen      ss_fast_passives_cold_vicm_0.0                9.5 s
+    degen      ss_fast_passives_cold_vicm_0.1               11.5 s
+    trim       ss_fast_passives_cold_vicm_-0.1              24.8 s
+    trim       ss_fast_passives_cold_vicm_0.0               29.5 s
+    trim       ss_fast_passives_cold_vicm_0.1               26.0 s
 
 loops_ss_fast_passives_cold
 ---------------------------
 
-Command, 93 s wall::
+Command, 70 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_fast_passives_cold --samples 0 -j 6 --out /tmp/cross/build/crossings/loops_ss_fast_passives_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_fast_passives_cold --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ss_fast_passives_cold
 
 Output::
 
@@ -255,17 +255,17 @@ Output::
 
 CPU time of each run::
 
-    cmfb       ss_fast_passives_cold                         6.2 s
-    overload   ss_fast_passives_cold                        77.8 s
-    startup    ss_fast_passives_cold                        38.5 s
-    startup    ss_fast_passives_cold_temp_100_vdd_3.0       40.1 s
+    cmfb       ss_fast_passives_cold                         3.5 s
+    overload   ss_fast_passives_cold                        63.9 s
+    startup    ss_fast_passives_cold                        36.7 s
+    startup    ss_fast_passives_cold_temp_100_vdd_3.0       34.7 s
 
 short_ff_slow_passives_hot
 --------------------------
 
-Command, 55 s wall::
+Command, 43 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_slow_passives_hot --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross/build/crossings/short_ff_slow_passives_hot
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_slow_passives_hot --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ff_slow_passives_hot
 
 Output::
 
@@ -286,22 +286,22 @@ Output::
 
 CPU time of each run::
 
-    ac         ff_slow_passives_hot_vicm_-0.1                6.9 s
-    ac         ff_slow_passives_hot_vicm_0.0                 8.4 s
-    ac         ff_slow_passives_hot_vicm_0.1                 9.3 s
-    degen      ff_slow_passives_hot_vicm_-0.1                9.4 s
-    degen      ff_slow_passives_hot_vicm_0.0                11.2 s
-    degen      ff_slow_passives_hot_vicm_0.1                 7.8 s
-    trim       ff_slow_passives_hot_vicm_-0.1               35.3 s
-    trim       ff_slow_passives_hot_vicm_0.0                40.8 s
-    trim       ff_slow_passives_hot_vicm_0.1                33.6 s
+    ac         ff_slow_passives_hot_vicm_-0.1                5.6 s
+    ac         ff_slow_passives_hot_vicm_0.0                 5.6 s
+    ac         ff_slow_passives_hot_vicm_0.1                 6.6 s
+    degen      ff_slow_passives_hot_vicm_-0.1                6.6 s
+    degen      ff_slow_passives_hot_vicm_0.0                 6.6 s
+    degen      ff_slow_passives_hot_vicm_0.1                 6.6 s
+    trim       ff_slow_passives_hot_vicm_-0.1               33.1 s
+    trim       ff_slow_passives_hot_vicm_0.0                29.8 s
+    trim       ff_slow_passives_hot_vicm_0.1                24.1 s
 
 loops_ff_slow_passives_hot
 --------------------------
 
 Command, 91 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_slow_passives_hot --samples 0 -j 6 --out /tmp/cross/build/crossings/loops_ff_slow_passives_hot
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_slow_passives_hot --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ff_slow_passives_hot
 
 Output::
 
@@ -318,17 +318,17 @@ Output::
 
 CPU time of each run::
 
-    cmfb       ff_slow_passives_hot                          6.5 s
-    overload   ff_slow_passives_hot                         85.5 s
-    startup    ff_slow_passives_hot                         48.0 s
-    startup    ff_slow_passives_hot_temp_100_vdd_3.0        48.0 s
+    cmfb       ff_slow_passives_hot                          5.1 s
+    overload   ff_slow_passives_hot                         85.8 s
+    startup    ff_slow_passives_hot                         44.5 s
+    startup    ff_slow_passives_hot_temp_100_vdd_3.0        46.5 s
 
 mismatch_tt
 -----------
 
-Command, 336 s wall::
+Command, 371 s wall::
 
-    signoff sim signoff/laktrim.toml trim drift degen --corner tt --samples 24 --seed 3001 -j 6 --out /tmp/cross/build/crossings/mismatch_tt
+    signoff sim signoff/laktrim.toml trim drift degen --corner tt --samples 24 --seed 3001 -j 6 --out /tmp/cross2/build/crossings/mismatch_tt
 
 Output::
 
@@ -349,134 +349,134 @@ Output::
 
 CPU time of each run::
 
-    degen      tt                                            6.3 s
-    degen      tt_sample_30010001                            7.3 s
-    degen      tt_sample_30010002                            6.5 s
-    degen      tt_sample_30010003                            6.0 s
-    degen      tt_sample_30010004                            6.1 s
-    degen      tt_sample_30010005                            7.5 s
-    degen      tt_sample_30010006                            6.8 s
-    degen      tt_sample_30010007                            8.2 s
-    degen      tt_sample_30010008                            8.5 s
-    degen      tt_sample_30010009                           11.2 s
-    degen      tt_sample_30010010                            8.5 s
-    degen      tt_sample_30010011                            5.6 s
-    degen      tt_sample_30010012                            5.4 s
-    degen      tt_sample_30010013                            7.2 s
-    degen      tt_sample_30010014                            6.4 s
-    degen      tt_sample_30010015                            8.8 s
-    degen      tt_sample_30010016                            6.6 s
-    degen      tt_sample_30010017                            5.8 s
-    degen      tt_sample_30010018                            6.1 s
-    degen      tt_sample_30010019                            7.5 s
-    degen      tt_sample_30010020                            6.2 s
-    degen      tt_sample_30010021                            8.1 s
-    degen      tt_sample_30010022                            6.7 s
-    degen      tt_sample_30010023                            8.8 s
-    degen      tt_sample_30010024                            9.7 s
-    degen      tt_temp_0_sample_30010001                     5.9 s
-    degen      tt_temp_0_sample_30010002                    11.4 s
-    degen      tt_temp_0_sample_30010003                     5.9 s
-    degen      tt_temp_0_sample_30010004                     5.2 s
-    degen      tt_temp_0_sample_30010005                    14.1 s
-    degen      tt_temp_0_sample_30010006                     7.4 s
-    degen      tt_temp_0_sample_30010007                    10.2 s
-    degen      tt_temp_0_sample_30010008                     4.8 s
-    degen      tt_temp_0_sample_30010009                     7.9 s
-    degen      tt_temp_0_sample_30010010                     7.5 s
-    degen      tt_temp_0_sample_30010011                    11.3 s
-    degen      tt_temp_0_sample_30010012                     5.4 s
-    degen      tt_temp_0_sample_30010013                     9.7 s
-    degen      tt_temp_0_sample_30010014                     8.6 s
-    degen      tt_temp_0_sample_30010015                     6.8 s
-    degen      tt_temp_0_sample_30010016                     7.4 s
-    degen      tt_temp_0_sample_30010017                     8.5 s
-    degen      tt_temp_0_sample_30010018                     5.3 s
-    degen      tt_temp_0_sample_30010019                     6.9 s
-    degen      tt_temp_0_sample_30010020                     5.7 s
-    degen      tt_temp_0_sample_30010021                     7.6 s
-    degen      tt_temp_0_sample_30010022                     6.5 s
-    degen      tt_temp_0_sample_30010023                     8.6 s
-    degen      tt_temp_0_sample_30010024                     9.8 s
-    degen      tt_temp_100_sample_30010001                   8.1 s
+    degen      tt                                            6.2 s
+    degen      tt_sample_30010001                           11.3 s
+    degen      tt_sample_30010002                            7.2 s
+    degen      tt_sample_30010003                            8.2 s
+    degen      tt_sample_30010004                            6.2 s
+    degen      tt_sample_30010005                            9.2 s
+    degen      tt_sample_30010006                            8.5 s
+    degen      tt_sample_30010007                           10.6 s
+    degen      tt_sample_30010008                            8.4 s
+    degen      tt_sample_30010009                           12.6 s
+    degen      tt_sample_30010010                           11.3 s
+    degen      tt_sample_30010011                            8.0 s
+    degen      tt_sample_30010012                            9.7 s
+    degen      tt_sample_30010013                            7.8 s
+    degen      tt_sample_30010014                            7.0 s
+    degen      tt_sample_30010015                            7.2 s
+    degen      tt_sample_30010016                            7.6 s
+    degen      tt_sample_30010017                            8.2 s
+    degen      tt_sample_30010018                            9.4 s
+    degen      tt_sample_30010019                           11.7 s
+    degen      tt_sample_30010020                            9.3 s
+    degen      tt_sample_30010021                            9.2 s
+    degen      tt_sample_30010022                            9.3 s
+    degen      tt_sample_30010023                           10.7 s
+    degen      tt_sample_30010024                            7.9 s
+    degen      tt_temp_0_sample_30010001                     6.8 s
+    degen      tt_temp_0_sample_30010002                     6.5 s
+    degen      tt_temp_0_sample_30010003                     5.2 s
+    degen      tt_temp_0_sample_30010004                     5.4 s
+    degen      tt_temp_0_sample_30010005                    10.6 s
+    degen      tt_temp_0_sample_30010006                    10.1 s
+    degen      tt_temp_0_sample_30010007                     9.5 s
+    degen      tt_temp_0_sample_30010008                     9.9 s
+    degen      tt_temp_0_sample_30010009                     6.4 s
+    degen      tt_temp_0_sample_30010010                     8.2 s
+    degen      tt_temp_0_sample_30010011                     8.6 s
+    degen      tt_temp_0_sample_30010012                     8.6 s
+    degen      tt_temp_0_sample_30010013                     9.4 s
+    degen      tt_temp_0_sample_30010014                     6.8 s
+    degen      tt_temp_0_sample_30010015                     9.7 s
+    degen      tt_temp_0_sample_30010016                     6.4 s
+    degen      tt_temp_0_sample_30010017                     7.1 s
+    degen      tt_temp_0_sample_30010018                     6.2 s
+    degen      tt_temp_0_sample_30010019                     7.0 s
+    degen      tt_temp_0_sample_30010020                     9.5 s
+    degen      tt_temp_0_sample_30010021                    11.4 s
+    degen      tt_temp_0_sample_30010022                     8.8 s
+    degen      tt_temp_0_sample_30010023                     9.2 s
+    degen      tt_temp_0_sample_30010024                    11.1 s
+    degen      tt_temp_100_sample_30010001                   9.9 s
     degen      tt_temp_100_sample_30010002                   7.4 s
-    degen      tt_temp_100_sample_30010003                   9.6 s
-    degen      tt_temp_100_sample_30010004                   3.7 s
-    degen      tt_temp_100_sample_30010005                   7.8 s
-    degen      tt_temp_100_sample_30010006                   9.2 s
-    degen      tt_temp_100_sample_30010007                   7.9 s
-    degen      tt_temp_100_sample_30010008                  11.6 s
-    degen      tt_temp_100_sample_30010009                   9.4 s
-    degen      tt_temp_100_sample_30010010                   9.7 s
-    degen      tt_temp_100_sample_30010011                  10.4 s
-    degen      tt_temp_100_sample_30010012                   6.0 s
-    degen      tt_temp_100_sample_30010013                  14.6 s
-    degen      tt_temp_100_sample_30010014                   9.6 s
-    degen      tt_temp_100_sample_30010015                   9.8 s
-    degen      tt_temp_100_sample_30010016                   5.0 s
-    degen      tt_temp_100_sample_30010017                   6.1 s
-    degen      tt_temp_100_sample_30010018                   8.7 s
-    degen      tt_temp_100_sample_30010019                   6.2 s
-    degen      tt_temp_100_sample_30010020                   7.5 s
-    degen      tt_temp_100_sample_30010021                  12.2 s
-    degen      tt_temp_100_sample_30010022                   5.5 s
-    degen      tt_temp_100_sample_30010023                   5.5 s
-    degen      tt_temp_100_sample_30010024                   5.4 s
-    drift      tt_sample_30010001                           28.5 s
-    drift      tt_sample_30010002                           21.9 s
-    drift      tt_sample_30010003                           29.9 s
-    drift      tt_sample_30010004                           23.7 s
-    drift      tt_sample_30010005                           28.9 s
-    drift      tt_sample_30010006                           26.1 s
-    drift      tt_sample_30010007                           32.6 s
-    drift      tt_sample_30010008                           30.1 s
-    drift      tt_sample_30010009                           33.0 s
-    drift      tt_sample_30010010                           24.7 s
-    drift      tt_sample_30010011                           25.0 s
-    drift      tt_sample_30010012                           32.7 s
-    drift      tt_sample_30010013                           35.4 s
-    drift      tt_sample_30010014                           31.9 s
-    drift      tt_sample_30010015                           32.7 s
-    drift      tt_sample_30010016                           29.8 s
-    drift      tt_sample_30010017                           30.0 s
-    drift      tt_sample_30010018                           29.8 s
-    drift      tt_sample_30010019                           30.3 s
-    drift      tt_sample_30010020                           28.4 s
-    drift      tt_sample_30010021                           30.9 s
-    drift      tt_sample_30010022                           28.2 s
-    drift      tt_sample_30010023                           23.4 s
+    degen      tt_temp_100_sample_30010003                   7.9 s
+    degen      tt_temp_100_sample_30010004                   5.5 s
+    degen      tt_temp_100_sample_30010005                   8.7 s
+    degen      tt_temp_100_sample_30010006                  10.3 s
+    degen      tt_temp_100_sample_30010007                   7.8 s
+    degen      tt_temp_100_sample_30010008                   8.5 s
+    degen      tt_temp_100_sample_30010009                   9.6 s
+    degen      tt_temp_100_sample_30010010                   8.1 s
+    degen      tt_temp_100_sample_30010011                  11.4 s
+    degen      tt_temp_100_sample_30010012                   8.8 s
+    degen      tt_temp_100_sample_30010013                  12.2 s
+    degen      tt_temp_100_sample_30010014                   8.4 s
+    degen      tt_temp_100_sample_30010015                  10.3 s
+    degen      tt_temp_100_sample_30010016                   9.6 s
+    degen      tt_temp_100_sample_30010017                  10.0 s
+    degen      tt_temp_100_sample_30010018                   8.4 s
+    degen      tt_temp_100_sample_30010019                  10.2 s
+    degen      tt_temp_100_sample_30010020                   8.0 s
+    degen      tt_temp_100_sample_30010021                  13.8 s
+    degen      tt_temp_100_sample_30010022                   8.7 s
+    degen      tt_temp_100_sample_30010023                   8.6 s
+    degen      tt_temp_100_sample_30010024                   7.0 s
+    drift      tt_sample_30010001                           33.1 s
+    drift      tt_sample_30010002                           33.3 s
+    drift      tt_sample_30010003                           32.8 s
+    drift      tt_sample_30010004                           23.2 s
+    drift      tt_sample_30010005                           25.8 s
+    drift      tt_sample_30010006                           32.2 s
+    drift      tt_sample_30010007                           28.6 s
+    drift      tt_sample_30010008                           32.9 s
+    drift      tt_sample_30010009                           31.3 s
+    drift      tt_sample_30010010                           31.2 s
+    drift      tt_sample_30010011                           28.8 s
+    drift      tt_sample_30010012                           28.5 s
+    drift      tt_sample_30010013                           29.9 s
+    drift      tt_sample_30010014                           27.9 s
+    drift      tt_sample_30010015                           32.2 s
+    drift      tt_sample_30010016                           29.9 s
+    drift      tt_sample_30010017                           29.3 s
+    drift      tt_sample_30010018                           28.6 s
+    drift      tt_sample_30010019                           32.2 s
+    drift      tt_sample_30010020                           30.0 s
+    drift      tt_sample_30010021                           34.4 s
+    drift      tt_sample_30010022                           25.9 s
+    drift      tt_sample_30010023                           36.6 s
     drift      tt_sample_30010024                           36.2 s
-    trim       tt_sample_30010001                           26.7 s
-    trim       tt_sample_30010002                           24.5 s
-    trim       tt_sample_30010003                           27.1 s
-    trim       tt_sample_30010004                           23.0 s
-    trim       tt_sample_30010005                           28.4 s
-    trim       tt_sample_30010006                           27.9 s
-    trim       tt_sample_30010007                           27.3 s
-    trim       tt_sample_30010008                           25.1 s
-    trim       tt_sample_30010009                           27.5 s
-    trim       tt_sample_30010010                           23.8 s
-    trim       tt_sample_30010011                           23.2 s
-    trim       tt_sample_30010012                           22.3 s
-    trim       tt_sample_30010013                           24.8 s
-    trim       tt_sample_30010014                           21.6 s
-    trim       tt_sample_30010015                           24.4 s
-    trim       tt_sample_30010016                           23.3 s
-    trim       tt_sample_30010017                           22.4 s
-    trim       tt_sample_30010018                           24.5 s
-    trim       tt_sample_30010019                           23.8 s
+    trim       tt_sample_30010001                           37.0 s
+    trim       tt_sample_30010002                           31.1 s
+    trim       tt_sample_30010003                           30.0 s
+    trim       tt_sample_30010004                           28.0 s
+    trim       tt_sample_30010005                           30.0 s
+    trim       tt_sample_30010006                           27.0 s
+    trim       tt_sample_30010007                           26.9 s
+    trim       tt_sample_30010008                           39.1 s
+    trim       tt_sample_30010009                           35.9 s
+    trim       tt_sample_30010010                           33.9 s
+    trim       tt_sample_30010011                           24.0 s
+    trim       tt_sample_30010012                           30.7 s
+    trim       tt_sample_30010013                           31.8 s
+    trim       tt_sample_30010014                           26.8 s
+    trim       tt_sample_30010015                           29.2 s
+    trim       tt_sample_30010016                           32.1 s
+    trim       tt_sample_30010017                           31.3 s
+    trim       tt_sample_30010018                           24.2 s
+    trim       tt_sample_30010019                           32.9 s
     trim       tt_sample_30010020                           27.9 s
-    trim       tt_sample_30010021                           23.8 s
-    trim       tt_sample_30010022                           22.5 s
-    trim       tt_sample_30010023                           22.1 s
-    trim       tt_sample_30010024                           24.5 s
+    trim       tt_sample_30010021                           28.7 s
+    trim       tt_sample_30010022                           33.6 s
+    trim       tt_sample_30010023                           34.0 s
+    trim       tt_sample_30010024                           30.0 s
 
 mismatch_slow_cold
 ------------------
 
-Command, 358 s wall::
+Command, 384 s wall::
 
-    signoff sim signoff/laktrim.toml trim drift degen --corner slow_cold --samples 24 --seed 3002 -j 6 --out /tmp/cross/build/crossings/mismatch_slow_cold
+    signoff sim signoff/laktrim.toml trim drift degen --corner slow_cold --samples 24 --seed 3002 -j 6 --out /tmp/cross2/build/crossings/mismatch_slow_cold
 
 Output::
 
@@ -497,284 +497,282 @@ Output::
 
 CPU time of each run::
 
-    degen      slow_cold                                     4.6 s
-    degen      slow_cold_sample_30020001                     6.6 s
-    degen      slow_cold_sample_30020002                     7.6 s
-    degen      slow_cold_sample_30020003                     7.6 s
-    degen      slow_cold_sample_30020004                     7.4 s
-    degen      slow_cold_sample_30020005                     5.2 s
-    degen      slow_cold_sample_30020006                     6.0 s
-    degen      slow_cold_sample_30020007                     6.4 s
-    degen      slow_cold_sample_30020008                     9.5 s
-    degen      slow_cold_sample_30020009                     7.9 s
-    degen      slow_cold_sample_30020010                    10.9 s
-    degen      slow_cold_sample_30020011                     5.8 s
-    degen      slow_cold_sample_30020012                     5.9 s
-    degen      slow_cold_sample_30020013                     5.0 s
-    degen      slow_cold_sample_30020014                     5.2 s
-    degen      slow_cold_sample_30020015                     7.6 s
-    degen      slow_cold_sample_30020016                     7.1 s
-    degen      slow_cold_sample_30020017                     7.8 s
-    degen      slow_cold_sample_30020018                     8.1 s
-    degen      slow_cold_sample_30020019                    10.6 s
-    degen      slow_cold_sample_30020020                     8.5 s
-    degen      slow_cold_sample_30020021                     5.0 s
-    degen      slow_cold_sample_30020022                     7.3 s
-    degen      slow_cold_sample_30020023                     9.3 s
-    degen      slow_cold_sample_30020024                     5.6 s
-    degen      slow_cold_temp_0_sample_30020001             11.1 s
-    degen      slow_cold_temp_0_sample_30020002              8.3 s
-    degen      slow_cold_temp_0_sample_30020003              6.8 s
-    degen      slow_cold_temp_0_sample_30020004              9.4 s
-    degen      slow_cold_temp_0_sample_30020005              7.5 s
-    degen      slow_cold_temp_0_sample_30020006              8.3 s
-    degen      slow_cold_temp_0_sample_30020007              7.8 s
-    degen      slow_cold_temp_0_sample_30020008              8.4 s
-    degen      slow_cold_temp_0_sample_30020009              8.4 s
-    degen      slow_cold_temp_0_sample_30020010              6.2 s
-    degen      slow_cold_temp_0_sample_30020011              7.6 s
-    degen      slow_cold_temp_0_sample_30020012              8.2 s
-    degen      slow_cold_temp_0_sample_30020013              5.5 s
-    degen      slow_cold_temp_0_sample_30020014              7.0 s
-    degen      slow_cold_temp_0_sample_30020015              5.6 s
-    degen      slow_cold_temp_0_sample_30020016              5.8 s
-    degen      slow_cold_temp_0_sample_30020017              5.7 s
-    degen      slow_cold_temp_0_sample_30020018              6.5 s
-    degen      slow_cold_temp_0_sample_30020019              6.7 s
-    degen      slow_cold_temp_0_sample_30020020              6.1 s
-    degen      slow_cold_temp_0_sample_30020021              6.1 s
-    degen      slow_cold_temp_0_sample_30020022              7.1 s
-    degen      slow_cold_temp_0_sample_30020023             11.2 s
-    degen      slow_cold_temp_0_sample_30020024              5.0 s
-    degen      slow_cold_temp_100_sample_30020001            9.7 s
-    degen      slow_cold_temp_100_sample_30020002           10.7 s
-    degen      slow_cold_temp_100_sample_30020003            7.0 s
-    degen      slow_cold_temp_100_sample_30020004            8.2 s
-    degen      slow_cold_temp_100_sample_30020005            5.2 s
-    degen      slow_cold_temp_100_sample_30020006            7.0 s
-    degen      slow_cold_temp_100_sample_30020007           10.6 s
-    degen      slow_cold_temp_100_sample_30020008            6.8 s
-    degen      slow_cold_temp_100_sample_30020009            7.5 s
-    degen      slow_cold_temp_100_sample_30020010            7.1 s
-    degen      slow_cold_temp_100_sample_30020011            7.1 s
-    degen      slow_cold_temp_100_sample_30020012            7.2 s
-    degen      slow_cold_temp_100_sample_30020013            6.8 s
-    degen      slow_cold_temp_100_sample_30020014            7.0 s
-    degen      slow_cold_temp_100_sample_30020015            5.8 s
-    degen      slow_cold_temp_100_sample_30020016            6.7 s
-    degen      slow_cold_temp_100_sample_30020017            6.3 s
-    degen      slow_cold_temp_100_sample_30020018            6.9 s
-    degen      slow_cold_temp_100_sample_30020019            4.8 s
-    degen      slow_cold_temp_100_sample_30020020            7.4 s
-    degen      slow_cold_temp_100_sample_30020021            4.6 s
-    degen      slow_cold_temp_100_sample_30020022            7.3 s
-    degen      slow_cold_temp_100_sample_30020023            7.1 s
-    degen      slow_cold_temp_100_sample_30020024            5.9 s
-    drift      slow_cold_sample_30020001                    31.9 s
-    drift      slow_cold_sample_30020002                    35.1 s
-    drift      slow_cold_sample_30020003                    33.0 s
-    drift      slow_cold_sample_30020004                    38.2 s
-    drift      slow_cold_sample_30020005                    34.9 s
-    drift      slow_cold_sample_30020006                    35.3 s
-    drift      slow_cold_sample_30020007                    30.6 s
-    drift      slow_cold_sample_30020008                    32.8 s
-    drift      slow_cold_sample_30020009                    40.0 s
-    drift      slow_cold_sample_30020010                    45.2 s
-    drift      slow_cold_sample_30020011                    38.8 s
-    drift      slow_cold_sample_30020012                    37.0 s
-    drift      slow_cold_sample_30020013                    37.5 s
-    drift      slow_cold_sample_30020014                    30.5 s
-    drift      slow_cold_sample_30020015                    36.1 s
-    drift      slow_cold_sample_30020016                    46.5 s
-    drift      slow_cold_sample_30020017                    35.1 s
-    drift      slow_cold_sample_30020018                    45.5 s
-    drift      slow_cold_sample_30020019                    34.8 s
-    drift      slow_cold_sample_30020020                    26.1 s
-    drift      slow_cold_sample_30020021                    36.1 s
-    drift      slow_cold_sample_30020022                    24.2 s
-    drift      slow_cold_sample_30020023                    27.2 s
-    drift      slow_cold_sample_30020024                    30.0 s
-    trim       slow_cold_sample_30020001                    30.2 s
-    trim       slow_cold_sample_30020002                    30.1 s
-    trim       slow_cold_sample_30020003                    33.0 s
-    trim       slow_cold_sample_30020004                    26.0 s
-    trim       slow_cold_sample_30020005                    25.1 s
-    trim       slow_cold_sample_30020006                    35.2 s
-    trim       slow_cold_sample_30020007                    30.5 s
-    trim       slow_cold_sample_30020008                    34.4 s
-    trim       slow_cold_sample_30020009                    34.8 s
-    trim       slow_cold_sample_30020010                    23.1 s
-    trim       slow_cold_sample_30020011                    34.6 s
-    trim       slow_cold_sample_30020012                    27.2 s
-    trim       slow_cold_sample_30020013                    24.3 s
-    trim       slow_cold_sample_30020014                    25.6 s
-    trim       slow_cold_sample_30020015                    27.1 s
-    trim       slow_cold_sample_30020016                    21.0 s
-    trim       slow_cold_sample_30020017                    23.0 s
-    trim       slow_cold_sample_30020018                    25.4 s
-    trim       slow_cold_sample_30020019                    28.6 s
-    trim       slow_cold_sample_30020020                    22.9 s
-    trim       slow_cold_sample_30020021                    25.1 s
-    trim       slow_cold_sample_30020022                    23.9 s
-    trim       slow_cold_sample_30020023                    32.8 s
-    trim       slow_cold_sample_30020024                    18.0 s
+    degen      slow_cold                                     7.6 s
+    degen      slow_cold_sample_30020001                     8.2 s
+    degen      slow_cold_sample_30020002                    11.2 s
+    degen      slow_cold_sample_30020003                     7.5 s
+    degen      slow_cold_sample_30020004                     8.3 s
+    degen      slow_cold_sample_30020005                     6.0 s
+    degen      slow_cold_sample_30020006                     9.2 s
+    degen      slow_cold_sample_30020007                    10.5 s
+    degen      slow_cold_sample_30020008                     6.9 s
+    degen      slow_cold_sample_30020009                     8.4 s
+    degen      slow_cold_sample_30020010                     7.4 s
+    degen      slow_cold_sample_30020011                     6.8 s
+    degen      slow_cold_sample_30020012                    11.0 s
+    degen      slow_cold_sample_30020013                     6.1 s
+    degen      slow_cold_sample_30020014                     6.0 s
+    degen      slow_cold_sample_30020015                     6.9 s
+    degen      slow_cold_sample_30020016                     4.7 s
+    degen      slow_cold_sample_30020017                     8.6 s
+    degen      slow_cold_sample_30020018                     7.3 s
+    degen      slow_cold_sample_30020019                     7.1 s
+    degen      slow_cold_sample_30020020                     6.6 s
+    degen      slow_cold_sample_30020021                     6.8 s
+    degen      slow_cold_sample_30020022                     8.0 s
+    degen      slow_cold_sample_30020023                    11.5 s
+    degen      slow_cold_sample_30020024                     5.7 s
+    degen      slow_cold_temp_0_sample_30020001              7.0 s
+    degen      slow_cold_temp_0_sample_30020002              6.8 s
+    degen      slow_cold_temp_0_sample_30020003              9.2 s
+    degen      slow_cold_temp_0_sample_30020004              7.2 s
+    degen      slow_cold_temp_0_sample_30020005              6.6 s
+    degen      slow_cold_temp_0_sample_30020006              7.3 s
+    degen      slow_cold_temp_0_sample_30020007              8.7 s
+    degen      slow_cold_temp_0_sample_30020008              7.4 s
+    degen      slow_cold_temp_0_sample_30020009              9.5 s
+    degen      slow_cold_temp_0_sample_30020010              7.2 s
+    degen      slow_cold_temp_0_sample_30020011              8.1 s
+    degen      slow_cold_temp_0_sample_30020012             10.7 s
+    degen      slow_cold_temp_0_sample_30020013              6.9 s
+    degen      slow_cold_temp_0_sample_30020014              6.8 s
+    degen      slow_cold_temp_0_sample_30020015             10.0 s
+    degen      slow_cold_temp_0_sample_30020016              5.0 s
+    degen      slow_cold_temp_0_sample_30020017              9.3 s
+    degen      slow_cold_temp_0_sample_30020018              9.8 s
+    degen      slow_cold_temp_0_sample_30020019              6.6 s
+    degen      slow_cold_temp_0_sample_30020020              8.9 s
+    degen      slow_cold_temp_0_sample_30020021              6.6 s
+    degen      slow_cold_temp_0_sample_30020022              9.7 s
+    degen      slow_cold_temp_0_sample_30020023              9.5 s
+    degen      slow_cold_temp_0_sample_30020024              6.2 s
+    degen      slow_cold_temp_100_sample_30020001            7.4 s
+    degen      slow_cold_temp_100_sample_30020002           12.0 s
+    degen      slow_cold_temp_100_sample_30020003            5.9 s
+    degen      slow_cold_temp_100_sample_30020004            9.7 s
+    degen      slow_cold_temp_100_sample_30020005            8.6 s
+    degen      slow_cold_temp_100_sample_30020006            8.0 s
+    degen      slow_cold_temp_100_sample_30020007           11.0 s
+    degen      slow_cold_temp_100_sample_30020008            8.2 s
+    degen      slow_cold_temp_100_sample_30020009            8.4 s
+    degen      slow_cold_temp_100_sample_30020010            8.0 s
+    degen      slow_cold_temp_100_sample_30020011            8.8 s
+    degen      slow_cold_temp_100_sample_30020012            9.5 s
+    degen      slow_cold_temp_100_sample_30020013            7.6 s
+    degen      slow_cold_temp_100_sample_30020014            9.5 s
+    degen      slow_cold_temp_100_sample_30020015            8.3 s
+    degen      slow_cold_temp_100_sample_30020016            5.3 s
+    degen      slow_cold_temp_100_sample_30020017            6.6 s
+    degen      slow_cold_temp_100_sample_30020018            8.6 s
+    degen      slow_cold_temp_100_sample_30020019            6.9 s
+    degen      slow_cold_temp_100_sample_30020020            6.6 s
+    degen      slow_cold_temp_100_sample_30020021            8.4 s
+    degen      slow_cold_temp_100_sample_30020022           11.5 s
+    degen      slow_cold_temp_100_sample_30020023            8.9 s
+    degen      slow_cold_temp_100_sample_30020024           10.6 s
+    drift      slow_cold_sample_30020001                    32.4 s
+    drift      slow_cold_sample_30020002                    38.1 s
+    drift      slow_cold_sample_30020003                    33.3 s
+    drift      slow_cold_sample_30020004                    34.1 s
+    drift      slow_cold_sample_30020005                    29.4 s
+    drift      slow_cold_sample_30020006                    29.3 s
+    drift      slow_cold_sample_30020007                    52.9 s
+    drift      slow_cold_sample_30020008                    40.3 s
+    drift      slow_cold_sample_30020009                    35.1 s
+    drift      slow_cold_sample_30020010                    32.2 s
+    drift      slow_cold_sample_30020011                    40.7 s
+    drift      slow_cold_sample_30020012                    34.4 s
+    drift      slow_cold_sample_30020013                    35.1 s
+    drift      slow_cold_sample_30020014                    31.2 s
+    drift      slow_cold_sample_30020015                    42.2 s
+    drift      slow_cold_sample_30020016                    32.6 s
+    drift      slow_cold_sample_30020017                    35.4 s
+    drift      slow_cold_sample_30020018                    34.2 s
+    drift      slow_cold_sample_30020019                    34.2 s
+    drift      slow_cold_sample_30020020                    31.0 s
+    drift      slow_cold_sample_30020021                    32.7 s
+    drift      slow_cold_sample_30020022                    35.6 s
+    drift      slow_cold_sample_30020023                    35.3 s
+    drift      slow_cold_sample_30020024                    27.6 s
+    trim       slow_cold_sample_30020001                    32.3 s
+    trim       slow_cold_sample_30020002                    26.2 s
+    trim       slow_cold_sample_30020003                    55.5 s
+    trim       slow_cold_sample_30020004                    26.2 s
+    trim       slow_cold_sample_30020005                    26.2 s
+    trim       slow_cold_sample_30020006                    34.3 s
+    trim       slow_cold_sample_30020007                    37.9 s
+    trim       slow_cold_sample_30020008                    27.6 s
+    trim       slow_cold_sample_30020009                    32.5 s
+    trim       slow_cold_sample_30020010                    27.5 s
+    trim       slow_cold_sample_30020011                    43.8 s
+    trim       slow_cold_sample_30020012                    25.6 s
+    trim       slow_cold_sample_30020013                    29.4 s
+    trim       slow_cold_sample_30020014                    38.8 s
+    trim       slow_cold_sample_30020015                    30.7 s
+    trim       slow_cold_sample_30020016                    32.6 s
+    trim       slow_cold_sample_30020017                    27.0 s
+    trim       slow_cold_sample_30020018                    30.1 s
+    trim       slow_cold_sample_30020019                    29.6 s
+    trim       slow_cold_sample_30020020                    25.9 s
+    trim       slow_cold_sample_30020021                    29.4 s
+    trim       slow_cold_sample_30020022                    29.2 s
+    trim       slow_cold_sample_30020023                    32.3 s
+    trim       slow_cold_sample_30020024                    24.1 s
 
 mismatch_fast_hot
 -----------------
 
-Command, 466 s wall::
+Command, 389 s wall::
 
-    signoff sim signoff/laktrim.toml trim drift degen --corner fast_hot --samples 24 --seed 3003 -j 6 --out /tmp/cross/build/crossings/mismatch_fast_hot
+    signoff sim signoff/laktrim.toml trim drift degen --corner fast_hot --samples 24 --seed 3003 -j 6 --out /tmp/cross2/build/crossings/mismatch_fast_hot
 
 Output::
 
     trim fast_hot mismatch: untrimmed_mv=-1.8262..2.9616(sigma 1.33), code=25..41(sigma 4.47), offset_mv=0.018708..0.18641(sigma 0.0465)
-    drift fast_hot mismatch: 1 of 24 runs failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/mismatch_fast_hot/spec/drift/fast_hot_sample_30030022/run.log
+    drift fast_hot mismatch: code=25..41(sigma 4.52), offset_27_uv=-142.71..122.85(sigma 92.2), offset_0_uv=-135.08..111.01(sigma 84.6), offset_100_uv=-184.71..176.1(sigma 117), cold_uv_per_c=0.0085185..0.63844(sigma 0.193), hot_uv_per_c=0.02574..0.74535(sigma 0.229)
     degen fast_hot temp=0 mismatch: bit0_v=0.65694..0.69066(sigma 0.00821), bit1_v=0.64146..0.67244(sigma 0.00738), bit2_v=0.62536..0.65802(sigma 0.00832), bit3_v=0.60211..0.6419(sigma 0.00886), bit4_v=0.58806..0.61941(sigma 0.00791), bit5_v=0.56741..0.60602(sigma 0.00873), half_v=0.66991..0.70187(sigma 0.00773), master_v=0.57059..0.6092(sigma 0.00767), min_v=0.56741..0.60602(sigma 0.00873), master_margin_v=1.1662..1.2158(sigma 0.0114), rail_margin_v=0.53514..0.59417(sigma 0.0132), widlar_in_margin_v=2.0764..2.0853(sigma 0.00211), widlar_out_margin_v=1.2946..1.3177(sigma 0.00667), reference_margin_v=1.777..1.7894(sigma 0.00352), mirror_margin_v=0.53514..0.59417(sigma 0.0132)
     degen fast_hot temp=100 mismatch: bit0_v=0.90357..0.94625(sigma 0.0109), bit1_v=0.8821..0.92179(sigma 0.00961), bit2_v=0.85927..0.90104(sigma 0.0109), bit3_v=0.82776..0.87882(sigma 0.0116), bit4_v=0.80856..0.84878(sigma 0.0104), bit5_v=0.78067..0.83067(sigma 0.0115), half_v=0.92156..0.9618(sigma 0.0102), master_v=0.78495..0.83427(sigma 0.00996), min_v=0.78067..0.83067(sigma 0.0115), master_margin_v=1.1662..1.2158(sigma 0.0114), rail_margin_v=0.53514..0.59417(sigma 0.0132), widlar_in_margin_v=2.0764..2.0853(sigma 0.00211), widlar_out_margin_v=1.2946..1.3177(sigma 0.00667), reference_margin_v=1.777..1.7894(sigma 0.00352), mirror_margin_v=0.53514..0.59417(sigma 0.0132)
     degen fast_hot mismatch: bit0_v=0.90357..0.94625(sigma 0.0109), bit1_v=0.8821..0.92179(sigma 0.00961), bit2_v=0.85927..0.90104(sigma 0.0109), bit3_v=0.82776..0.87882(sigma 0.0116), bit4_v=0.80856..0.84878(sigma 0.0104), bit5_v=0.78067..0.83067(sigma 0.0115), half_v=0.92156..0.9618(sigma 0.0102), master_v=0.78495..0.83427(sigma 0.00996), min_v=0.78067..0.83067(sigma 0.0115), master_margin_v=1.1662..1.2158(sigma 0.0114), rail_margin_v=0.53514..0.59417(sigma 0.0132), widlar_in_margin_v=2.0764..2.0853(sigma 0.00211), widlar_out_margin_v=1.2946..1.3177(sigma 0.00667), reference_margin_v=1.777..1.7894(sigma 0.00352), mirror_margin_v=0.53514..0.59417(sigma 0.0132)
     degen fast_hot: bit0_v=0.92573, bit1_v=0.90324, bit2_v=0.88055, bit3_v=0.85752, bit4_v=0.83378, bit5_v=0.80869, half_v=0.94814, master_v=0.80949, min_v=0.80869, master_margin_v=1.1864, rail_margin_v=0.56404, widlar_in_margin_v=2.0799, widlar_out_margin_v=1.3032, reference_margin_v=1.7819, mirror_margin_v=0.56404
     row offset_calibrated, met on the schematic: 0.186409 mV (at most 0.5) at fast_hot sample 30030020; 24 values from 0.018708 to 0.18641
-    row drift_to_cold, not measured: 1 of 24 runs gave no value: at fast_hot sample 30030022, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/mismatch_fast_hot/spec/drift/fast_hot_sample_30030022/run.log
-    row drift_to_hot, not measured: 1 of 24 runs gave no value: at fast_hot sample 30030022, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/mismatch_fast_hot/spec/drift/fast_hot_sample_30030022/run.log
+    row drift_to_cold, met on the schematic: 0.638441 uV/C (at most 4) at fast_hot sample 30030023; 24 values from 0.0085185 to 0.63844
+    row drift_to_hot, met on the schematic: 0.745347 uV/C (at most 4) at fast_hot sample 30030023; 24 values from 0.02574 to 0.74535
     row offset_sigma_untrimmed, met on the schematic: 1.334285 mV (at most 2) at fast_hot, sigma of 24 samples
     row degeneration, met on the schematic: 0.567407 V (at least 0.5) at fast_hot temp=0 sample 30030022; 48 values from 0.56741 to 0.83067
     row degeneration_crossing, met on the schematic: 0.780668 V (at least 0.55) at fast_hot sample 30030022; 24 values from 0.78067 to 0.83067
     row mirror_margin, met on the schematic: 0.564036 V (at least 0.3) at fast_hot
     Not a sign-off. Schematic of sg13g2_buf_1, bias, cascode_load, cmfb, input_switch and 4 more; runs in build/crossings/mismatch_fast_hot/spec
-    
-    (signoff sim ended with an error: child process exited abnormally)
 
 CPU time of each run::
 
-    degen      fast_hot                                      5.2 s
-    degen      fast_hot_sample_30030001                      6.3 s
-    degen      fast_hot_sample_30030002                      6.1 s
-    degen      fast_hot_sample_30030003                      5.6 s
-    degen      fast_hot_sample_30030004                      5.5 s
-    degen      fast_hot_sample_30030005                      5.3 s
-    degen      fast_hot_sample_30030006                      5.7 s
-    degen      fast_hot_sample_30030007                      5.4 s
-    degen      fast_hot_sample_30030008                      6.2 s
-    degen      fast_hot_sample_30030009                      6.1 s
-    degen      fast_hot_sample_30030010                      5.1 s
-    degen      fast_hot_sample_30030011                      6.8 s
-    degen      fast_hot_sample_30030012                      6.5 s
-    degen      fast_hot_sample_30030013                      7.0 s
-    degen      fast_hot_sample_30030014                      5.9 s
-    degen      fast_hot_sample_30030015                      5.1 s
-    degen      fast_hot_sample_30030016                      5.7 s
-    degen      fast_hot_sample_30030017                      6.3 s
-    degen      fast_hot_sample_30030018                      5.0 s
-    degen      fast_hot_sample_30030019                      5.7 s
-    degen      fast_hot_sample_30030020                      6.5 s
-    degen      fast_hot_sample_30030021                      5.2 s
-    degen      fast_hot_sample_30030022                      6.2 s
-    degen      fast_hot_sample_30030023                      4.7 s
-    degen      fast_hot_sample_30030024                      6.4 s
-    degen      fast_hot_temp_0_sample_30030001               6.6 s
-    degen      fast_hot_temp_0_sample_30030002               5.8 s
-    degen      fast_hot_temp_0_sample_30030003               8.1 s
-    degen      fast_hot_temp_0_sample_30030004               5.9 s
-    degen      fast_hot_temp_0_sample_30030005               5.6 s
-    degen      fast_hot_temp_0_sample_30030006               6.9 s
-    degen      fast_hot_temp_0_sample_30030007               6.1 s
-    degen      fast_hot_temp_0_sample_30030008               9.5 s
-    degen      fast_hot_temp_0_sample_30030009               5.0 s
-    degen      fast_hot_temp_0_sample_30030010               7.7 s
-    degen      fast_hot_temp_0_sample_30030011               9.2 s
-    degen      fast_hot_temp_0_sample_30030012               7.3 s
-    degen      fast_hot_temp_0_sample_30030013               6.0 s
-    degen      fast_hot_temp_0_sample_30030014               6.7 s
-    degen      fast_hot_temp_0_sample_30030015               5.2 s
-    degen      fast_hot_temp_0_sample_30030016               5.5 s
-    degen      fast_hot_temp_0_sample_30030017               8.3 s
-    degen      fast_hot_temp_0_sample_30030018               5.5 s
-    degen      fast_hot_temp_0_sample_30030019               4.5 s
-    degen      fast_hot_temp_0_sample_30030020               5.7 s
-    degen      fast_hot_temp_0_sample_30030021               5.2 s
-    degen      fast_hot_temp_0_sample_30030022               6.1 s
-    degen      fast_hot_temp_0_sample_30030023               4.2 s
-    degen      fast_hot_temp_0_sample_30030024               6.0 s
-    degen      fast_hot_temp_100_sample_30030001             7.5 s
-    degen      fast_hot_temp_100_sample_30030002             5.8 s
-    degen      fast_hot_temp_100_sample_30030003             4.8 s
-    degen      fast_hot_temp_100_sample_30030004             7.6 s
-    degen      fast_hot_temp_100_sample_30030005             8.3 s
-    degen      fast_hot_temp_100_sample_30030006             5.9 s
-    degen      fast_hot_temp_100_sample_30030007             6.1 s
-    degen      fast_hot_temp_100_sample_30030008             7.2 s
-    degen      fast_hot_temp_100_sample_30030009             5.8 s
-    degen      fast_hot_temp_100_sample_30030010             6.4 s
-    degen      fast_hot_temp_100_sample_30030011             6.7 s
-    degen      fast_hot_temp_100_sample_30030012             5.6 s
-    degen      fast_hot_temp_100_sample_30030013             6.9 s
-    degen      fast_hot_temp_100_sample_30030014             5.7 s
-    degen      fast_hot_temp_100_sample_30030015             5.9 s
-    degen      fast_hot_temp_100_sample_30030016             6.1 s
-    degen      fast_hot_temp_100_sample_30030017             6.0 s
-    degen      fast_hot_temp_100_sample_30030018             5.0 s
-    degen      fast_hot_temp_100_sample_30030019             5.6 s
-    degen      fast_hot_temp_100_sample_30030020             6.4 s
+    degen      fast_hot                                      8.7 s
+    degen      fast_hot_sample_30030001                      8.5 s
+    degen      fast_hot_sample_30030002                      8.2 s
+    degen      fast_hot_sample_30030003                      4.1 s
+    degen      fast_hot_sample_30030004                      7.7 s
+    degen      fast_hot_sample_30030005                      7.1 s
+    degen      fast_hot_sample_30030006                      7.9 s
+    degen      fast_hot_sample_30030007                      5.8 s
+    degen      fast_hot_sample_30030008                      6.8 s
+    degen      fast_hot_sample_30030009                      5.5 s
+    degen      fast_hot_sample_30030010                      7.1 s
+    degen      fast_hot_sample_30030011                      8.3 s
+    degen      fast_hot_sample_30030012                      7.1 s
+    degen      fast_hot_sample_30030013                     13.8 s
+    degen      fast_hot_sample_30030014                      6.0 s
+    degen      fast_hot_sample_30030015                      9.2 s
+    degen      fast_hot_sample_30030016                      7.5 s
+    degen      fast_hot_sample_30030017                      8.3 s
+    degen      fast_hot_sample_30030018                      7.5 s
+    degen      fast_hot_sample_30030019                      5.5 s
+    degen      fast_hot_sample_30030020                      9.0 s
+    degen      fast_hot_sample_30030021                      9.7 s
+    degen      fast_hot_sample_30030022                     13.3 s
+    degen      fast_hot_sample_30030023                      6.1 s
+    degen      fast_hot_sample_30030024                      5.8 s
+    degen      fast_hot_temp_0_sample_30030001              11.7 s
+    degen      fast_hot_temp_0_sample_30030002               9.3 s
+    degen      fast_hot_temp_0_sample_30030003               7.1 s
+    degen      fast_hot_temp_0_sample_30030004              10.0 s
+    degen      fast_hot_temp_0_sample_30030005               9.6 s
+    degen      fast_hot_temp_0_sample_30030006               7.6 s
+    degen      fast_hot_temp_0_sample_30030007               8.4 s
+    degen      fast_hot_temp_0_sample_30030008               8.5 s
+    degen      fast_hot_temp_0_sample_30030009               6.1 s
+    degen      fast_hot_temp_0_sample_30030010               6.5 s
+    degen      fast_hot_temp_0_sample_30030011               7.4 s
+    degen      fast_hot_temp_0_sample_30030012               8.4 s
+    degen      fast_hot_temp_0_sample_30030013               8.4 s
+    degen      fast_hot_temp_0_sample_30030014               6.2 s
+    degen      fast_hot_temp_0_sample_30030015               6.2 s
+    degen      fast_hot_temp_0_sample_30030016               8.8 s
+    degen      fast_hot_temp_0_sample_30030017               8.2 s
+    degen      fast_hot_temp_0_sample_30030018               5.9 s
+    degen      fast_hot_temp_0_sample_30030019              10.3 s
+    degen      fast_hot_temp_0_sample_30030020               7.0 s
+    degen      fast_hot_temp_0_sample_30030021               5.8 s
+    degen      fast_hot_temp_0_sample_30030022               5.4 s
+    degen      fast_hot_temp_0_sample_30030023               4.1 s
+    degen      fast_hot_temp_0_sample_30030024               6.5 s
+    degen      fast_hot_temp_100_sample_30030001             7.8 s
+    degen      fast_hot_temp_100_sample_30030002             7.3 s
+    degen      fast_hot_temp_100_sample_30030003             4.4 s
+    degen      fast_hot_temp_100_sample_30030004             8.0 s
+    degen      fast_hot_temp_100_sample_30030005             6.7 s
+    degen      fast_hot_temp_100_sample_30030006             5.3 s
+    degen      fast_hot_temp_100_sample_30030007             6.7 s
+    degen      fast_hot_temp_100_sample_30030008             6.9 s
+    degen      fast_hot_temp_100_sample_30030009             6.9 s
+    degen      fast_hot_temp_100_sample_30030010             7.0 s
+    degen      fast_hot_temp_100_sample_30030011             8.5 s
+    degen      fast_hot_temp_100_sample_30030012             8.2 s
+    degen      fast_hot_temp_100_sample_30030013             7.2 s
+    degen      fast_hot_temp_100_sample_30030014             7.7 s
+    degen      fast_hot_temp_100_sample_30030015             7.5 s
+    degen      fast_hot_temp_100_sample_30030016             7.7 s
+    degen      fast_hot_temp_100_sample_30030017             6.9 s
+    degen      fast_hot_temp_100_sample_30030018             5.3 s
+    degen      fast_hot_temp_100_sample_30030019             6.6 s
+    degen      fast_hot_temp_100_sample_30030020             5.5 s
     degen      fast_hot_temp_100_sample_30030021             5.4 s
-    degen      fast_hot_temp_100_sample_30030022             5.9 s
-    degen      fast_hot_temp_100_sample_30030023             5.4 s
-    degen      fast_hot_temp_100_sample_30030024             6.2 s
-    drift      fast_hot_sample_30030001                     26.6 s
-    drift      fast_hot_sample_30030002                     38.8 s
-    drift      fast_hot_sample_30030003                     31.0 s
-    drift      fast_hot_sample_30030004                     30.9 s
-    drift      fast_hot_sample_30030005                     38.2 s
-    drift      fast_hot_sample_30030006                     41.0 s
-    drift      fast_hot_sample_30030007                     32.1 s
-    drift      fast_hot_sample_30030008                     28.4 s
-    drift      fast_hot_sample_30030009                     43.7 s
-    drift      fast_hot_sample_30030010                     29.4 s
-    drift      fast_hot_sample_30030011                     40.3 s
-    drift      fast_hot_sample_30030012                     28.1 s
-    drift      fast_hot_sample_30030013                     37.9 s
-    drift      fast_hot_sample_30030014                     26.6 s
-    drift      fast_hot_sample_30030015                     34.1 s
-    drift      fast_hot_sample_30030016                     40.9 s
-    drift      fast_hot_sample_30030017                     35.2 s
-    drift      fast_hot_sample_30030018                     27.7 s
-    drift      fast_hot_sample_30030019                     22.9 s
-    drift      fast_hot_sample_30030020                     35.7 s
-    drift      fast_hot_sample_30030021                     29.1 s
-    drift      fast_hot_sample_30030022                    231.6 s
-    drift      fast_hot_sample_30030023                     36.2 s
-    drift      fast_hot_sample_30030024                     38.7 s
-    trim       fast_hot_sample_30030001                     25.2 s
-    trim       fast_hot_sample_30030002                     36.5 s
-    trim       fast_hot_sample_30030003                     30.4 s
-    trim       fast_hot_sample_30030004                     35.3 s
-    trim       fast_hot_sample_30030005                     28.3 s
-    trim       fast_hot_sample_30030006                     27.2 s
-    trim       fast_hot_sample_30030007                     25.3 s
-    trim       fast_hot_sample_30030008                     26.4 s
-    trim       fast_hot_sample_30030009                     28.4 s
-    trim       fast_hot_sample_30030010                     25.1 s
-    trim       fast_hot_sample_30030011                     29.1 s
-    trim       fast_hot_sample_30030012                     22.8 s
-    trim       fast_hot_sample_30030013                     29.6 s
-    trim       fast_hot_sample_30030014                     31.9 s
-    trim       fast_hot_sample_30030015                     26.2 s
-    trim       fast_hot_sample_30030016                     25.5 s
-    trim       fast_hot_sample_30030017                     30.7 s
-    trim       fast_hot_sample_30030018                     23.2 s
-    trim       fast_hot_sample_30030019                     37.3 s
-    trim       fast_hot_sample_30030020                     27.6 s
-    trim       fast_hot_sample_30030021                     23.1 s
-    trim       fast_hot_sample_30030022                     31.6 s
-    trim       fast_hot_sample_30030023                     31.2 s
-    trim       fast_hot_sample_30030024                     39.0 s
+    degen      fast_hot_temp_100_sample_30030022             9.5 s
+    degen      fast_hot_temp_100_sample_30030023             6.1 s
+    degen      fast_hot_temp_100_sample_30030024             7.4 s
+    drift      fast_hot_sample_30030001                     35.1 s
+    drift      fast_hot_sample_30030002                     30.3 s
+    drift      fast_hot_sample_30030003                     30.4 s
+    drift      fast_hot_sample_30030004                     38.4 s
+    drift      fast_hot_sample_30030005                     44.8 s
+    drift      fast_hot_sample_30030006                     41.3 s
+    drift      fast_hot_sample_30030007                     34.1 s
+    drift      fast_hot_sample_30030008                     25.3 s
+    drift      fast_hot_sample_30030009                     42.7 s
+    drift      fast_hot_sample_30030010                     39.3 s
+    drift      fast_hot_sample_30030011                     34.0 s
+    drift      fast_hot_sample_30030012                     37.1 s
+    drift      fast_hot_sample_30030013                     42.1 s
+    drift      fast_hot_sample_30030014                     38.1 s
+    drift      fast_hot_sample_30030015                     40.9 s
+    drift      fast_hot_sample_30030016                     33.3 s
+    drift      fast_hot_sample_30030017                     37.2 s
+    drift      fast_hot_sample_30030018                     30.8 s
+    drift      fast_hot_sample_30030019                     30.8 s
+    drift      fast_hot_sample_30030020                     45.2 s
+    drift      fast_hot_sample_30030021                     40.1 s
+    drift      fast_hot_sample_30030022                     38.2 s
+    drift      fast_hot_sample_30030023                     38.8 s
+    drift      fast_hot_sample_30030024                     36.2 s
+    trim       fast_hot_sample_30030001                     36.7 s
+    trim       fast_hot_sample_30030002                     32.6 s
+    trim       fast_hot_sample_30030003                     26.5 s
+    trim       fast_hot_sample_30030004                     30.6 s
+    trim       fast_hot_sample_30030005                     27.6 s
+    trim       fast_hot_sample_30030006                     34.7 s
+    trim       fast_hot_sample_30030007                     30.2 s
+    trim       fast_hot_sample_30030008                     29.2 s
+    trim       fast_hot_sample_30030009                     38.5 s
+    trim       fast_hot_sample_30030010                     31.1 s
+    trim       fast_hot_sample_30030011                     32.2 s
+    trim       fast_hot_sample_30030012                     26.6 s
+    trim       fast_hot_sample_30030013                     28.0 s
+    trim       fast_hot_sample_30030014                     39.7 s
+    trim       fast_hot_sample_30030015                     30.6 s
+    trim       fast_hot_sample_30030016                     35.5 s
+    trim       fast_hot_sample_30030017                     32.1 s
+    trim       fast_hot_sample_30030018                     40.6 s
+    trim       fast_hot_sample_30030019                     34.3 s
+    trim       fast_hot_sample_30030020                     36.9 s
+    trim       fast_hot_sample_30030021                     24.6 s
+    trim       fast_hot_sample_30030022                     28.1 s
+    trim       fast_hot_sample_30030023                     37.2 s
+    trim       fast_hot_sample_30030024                     32.4 s
 
 system_slow_cold
 ----------------
 
-Command, 384 s wall::
+Command, 363 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner slow_cold --samples 3 --seed 4001 -j 6 --out /tmp/cross/build/crossings/system_slow_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner slow_cold --samples 3 --seed 4001 -j 6 --out /tmp/cross2/build/crossings/system_slow_cold
 
 Output::
 
@@ -790,17 +788,17 @@ Output::
 
 CPU time of each run::
 
-    system     slow_cold                                   323.5 s
-    system     slow_cold_sample_40010001                   347.7 s
-    system     slow_cold_sample_40010002                   375.1 s
-    system     slow_cold_sample_40010003                   101.3 s
+    system     slow_cold                                   334.8 s
+    system     slow_cold_sample_40010001                   353.9 s
+    system     slow_cold_sample_40010002                   333.8 s
+    system     slow_cold_sample_40010003                    98.1 s
 
 system_ff_hot_low
 -----------------
 
-Command, 407 s wall::
+Command, 431 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_hot_low --samples 3 --seed 4002 -j 6 --out /tmp/cross/build/crossings/system_ff_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_hot_low --samples 3 --seed 4002 -j 6 --out /tmp/cross2/build/crossings/system_ff_hot_low
 
 Output::
 
@@ -814,17 +812,17 @@ Output::
 
 CPU time of each run::
 
-    system     ff_hot_low                                  389.6 s
-    system     ff_hot_low_sample_40020001                  348.1 s
-    system     ff_hot_low_sample_40020002                  376.4 s
-    system     ff_hot_low_sample_40020003                  398.7 s
+    system     ff_hot_low                                  396.9 s
+    system     ff_hot_low_sample_40020001                  402.0 s
+    system     ff_hot_low_sample_40020002                  392.9 s
+    system     ff_hot_low_sample_40020003                  422.1 s
 
 system_ss_hot_low
 -----------------
 
-Command, 426 s wall::
+Command, 439 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_hot_low --samples 3 --seed 4003 -j 6 --out /tmp/cross/build/crossings/system_ss_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_hot_low --samples 3 --seed 4003 -j 6 --out /tmp/cross2/build/crossings/system_ss_hot_low
 
 Output::
 
@@ -838,17 +836,17 @@ Output::
 
 CPU time of each run::
 
-    system     ss_hot_low                                  406.6 s
-    system     ss_hot_low_sample_40030001                  382.4 s
-    system     ss_hot_low_sample_40030002                  417.8 s
-    system     ss_hot_low_sample_40030003                  368.2 s
+    system     ss_hot_low                                  429.6 s
+    system     ss_hot_low_sample_40030001                  400.4 s
+    system     ss_hot_low_sample_40030002                  408.4 s
+    system     ss_hot_low_sample_40030003                  392.2 s
 
 system_ss_fast_passives_cold
 ----------------------------
 
-Command, 510 s wall::
+Command, 467 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_fast_passives_cold --samples 3 --seed 4004 -j 6 --out /tmp/cross/build/crossings/system_ss_fast_passives_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_fast_passives_cold --samples 3 --seed 4004 -j 6 --out /tmp/cross2/build/crossings/system_ss_fast_passives_cold
 
 Output::
 
@@ -862,17 +860,17 @@ Output::
 
 CPU time of each run::
 
-    system     ss_fast_passives_cold                       460.1 s
-    system     ss_fast_passives_cold_sample_40040001       501.6 s
-    system     ss_fast_passives_cold_sample_40040002       491.5 s
-    system     ss_fast_passives_cold_sample_40040003       442.0 s
+    system     ss_fast_passives_cold                       409.2 s
+    system     ss_fast_passives_cold_sample_40040001       457.6 s
+    system     ss_fast_passives_cold_sample_40040002       444.4 s
+    system     ss_fast_passives_cold_sample_40040003       433.4 s
 
 system_ff_slow_passives_hot
 ---------------------------
 
-Command, 366 s wall::
+Command, 364 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_slow_passives_hot --samples 3 --seed 4005 -j 6 --out /tmp/cross/build/crossings/system_ff_slow_passives_hot
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_slow_passives_hot --samples 3 --seed 4005 -j 6 --out /tmp/cross2/build/crossings/system_ff_slow_passives_hot
 
 Output::
 
@@ -886,7 +884,7 @@ Output::
 
 CPU time of each run::
 
-    system     ff_slow_passives_hot                        357.9 s
-    system     ff_slow_passives_hot_sample_40050001        340.8 s
-    system     ff_slow_passives_hot_sample_40050002        345.1 s
-    system     ff_slow_passives_hot_sample_40050003        355.1 s
+    system     ff_slow_passives_hot                        338.2 s
+    system     ff_slow_passives_hot_sample_40050001        355.3 s
+    system     ff_slow_passives_hot_sample_40050002        349.2 s
+    system     ff_slow_passives_hot_sample_40050003        340.2 s

@@ -389,5 +389,7 @@ drift job of that record at fast_hot (24 samples, seed 3003) then ran
 without a void draw (``signoff sim signoff/laktrim.toml drift --corner
 fast_hot --samples 24 --seed 3003`` at commit 1d2a61c, worst 0.64 and
 0.75 uV/C). The option is a
-choice of the solver's path and leaves every tolerance as it was. The
-crossing record (commit 0dd479e) was run before it.
+choice of the solver's path and leaves every tolerance as it was.
+``make crossings`` from commit eec0943 (doc/crossings.rst) then ran every
+job with one draw void, the whole-circuit run at slow_cold, sample
+40010003, which stops at 5.0001 us as before.

@@ -218,10 +218,9 @@ logic bench, which are not built yet.
        fast_hot drift draw below in a one-off run.
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
-       (doc/crossings.rst, from commit 0dd479e); there one whole-circuit
+       (doc/crossings.rst, from commit eec0943); there one whole-circuit
        draw at slow_cold gives no result and stands in signoff/pending
-       (void_draws), and a drift draw at fast_hot that gave none converges
-       since commit 680a93e
+       (void_draws)
    * - F5
      - Slow MOS with fast rsil at 0 C left the smallest source 0.513 V.
      - minor
