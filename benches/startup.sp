@@ -8,10 +8,12 @@ vcm vcm_src 0 pwl(0 0 0.6u 0 1.6u 2.0)
 rcm vcm_src vcm 100
 iref 0 iref pwl(0 0 1u 0 2u 20u)
 
-* logic in reset: code at mid-scale, half step on e2
+* logic in reset, as the macro powers up: cal and amp_rst high, so the input
+* switches hold the undriven inputs at vcm and the outputs are shorted; code
+* at mid-scale, half step on e2
 vlow low 0 0
-xb_cal cal low vddd 0 sg13g2_buf_1
-xb_rst amp_rst low vddd 0 sg13g2_buf_1
+xb_cal cal vddd vddd 0 sg13g2_buf_1
+xb_rst amp_rst vddd vddd 0 sg13g2_buf_1
 xb_stb strobe low vddd 0 sg13g2_buf_1
 xb_t0 t0 low vddd 0 sg13g2_buf_1
 xb_t1 t1 low vddd 0 sg13g2_buf_1
@@ -25,9 +27,8 @@ xdec_load dec_buf decision vddd 0 sg13g2_buf_1
 xdut vdd vddd 0 inp inn outp outn vcm iref
 + cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
 
-* unity-gain loop through the source resistors
-rfp outn inp 1k
-rfn outp inn 1k
+* the loop around the macro is open while done is low (operating
+* conditions), so the inputs are left undriven
 cloadp outp 0 2p
 cloadn outn 0 2p
 

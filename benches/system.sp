@@ -15,6 +15,9 @@ iref 0 iref pwl(0 0 1u 0 2u 20u)
 * The source itself stops, because every edge of a free-running one breaks
 * the time step, and in the overload that follows, with the pair saturated,
 * each break set off ringing at its base.
+* The Icarus image takes its reset state (cal and amp_rst high) at the first
+* clock edge, because an rst_n that is low from time zero gives it no edge;
+* the drawn flops reset as soon as vddd is up.
 vclk clk_src 0 pulse(0 {vddd} 2u 100p 100p 49.9n 100n 85)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 5.02u 0 5.0202u {vddd})

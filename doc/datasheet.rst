@@ -71,7 +71,7 @@ Ports
      - input
      - 2.0 V
      - common mode of the outputs, and the level of the shorted inputs
-       during calibration
+       during reset and calibration
    * - iref
      - input
      - 20 uA into the pin
@@ -83,7 +83,8 @@ Ports
    * - rst_n
      - input
      - vddd
-     - low resets and holds the macro, the rising edge starts calibration
+     - low resets and holds the macro with cal and amp_rst high (inputs
+       held at vcm, outputs shorted), the rising edge starts calibration
    * - done
      - output
      - vddd
@@ -136,9 +137,12 @@ supply range, above the 3.3 V gate rating of the process.
 Calibration
 -----------
 
-The rising edge of rst_n is taken through a two-stage synchroniser. On the
-third clock edge the logic asserts cal, which closes the input switches,
-and amp_rst. The half-step source sits on its calibration side. Each bit,
+While rst_n is low the logic holds cal and amp_rst high: the input
+switches hold the undriven inputs at vcm and the output reset shorts the
+outputs, so the pair and the trim array sit at their operating point before
+the search. The code is at mid-scale and the half-step source on its
+calibration side. The rising edge of rst_n is taken through a two-stage
+synchroniser, and the third clock edge starts the first amp_rst cycle. Each bit,
 from the MSB down, then takes eight cycles: one with amp_rst high, which
 shorts the outputs and applies the trial code, six in which the open-loop
 OTA integrates the residual, and one strobe of the StrongARM. The decision
@@ -153,8 +157,8 @@ that keeps running after done changes nothing.
    edge       0   1   2   3   4   5 ...  10  11  12 ...  50  51
    clk      _/~\_/~\_/~\_/~\_/~\_/~\ ... /~\_/~\_/~\ ... /~\_/~\_
    rst_n    _/~~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~ ... ~~~~~~~~
-   cal      ___________/~~~~~~~~~~~~ ... ~~~~~~~~~~~ ... ~~~~\___
-   amp_rst  ___________/~~~\________ ... ____/~~~\__ ... ________
+   cal      ~~~~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~ ... ~~~~\___
+   amp_rst  ~~~~~~~~~~~~~~~\________ ... ____/~~~\__ ... ________
    strobe   ________________________ ... /~~~\______ ... /~~~\___
    done     ________________________ ... ___________ ... ____/~~
             |sync  |  bit 5: reset, 6 x integrate, strobe | ... bit 0 |

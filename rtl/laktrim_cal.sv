@@ -27,27 +27,28 @@ module laktrim_cal #(parameter int N_AMP = 6) (
   assign search_rst_n = release_sync[1];
 
   // edges here are rising clk edges after rst_n rises. Edges 1 and 2 release
-  // the synchroniser and edge 3 raises cal with the first amp_rst. Each bit
+  // the synchroniser and edge 3 starts the first amp_rst cycle. Each bit
   // takes N_AMP + 2 edges (amp_rst, N_AMP integrating, strobe), and the edge
   // that ends the bit-0 strobe raises done, edge 2 + 6 x (N_AMP + 2) + 1.
+  // Reset holds cal and amp_rst high, so that the input switches park the
+  // undriven inputs at vcm and the outputs are shorted: with cal low the
+  // inputs floated down to 0.7 V and drove the pair and every trim bit into
+  // saturation until the search began.
   always_ff @(posedge clk or negedge search_rst_n)
     if (!search_rst_n) begin
       state <= IDLE;
       bit_index <= 3'd5;
       count <= '0;
-      cal <= 1'b0;
-      amp_rst <= 1'b0;
+      cal <= 1'b1;
+      amp_rst <= 1'b1;
       strobe <= 1'b0;
       trim <= 6'b100000;
       half_on_e1 <= 1'b0;
       done <= 1'b0;
     end else begin
       case (state)
-        IDLE: begin
-          cal <= 1'b1;
-          amp_rst <= 1'b1;
-          state <= RESET_AMP;
-        end
+        // cal and amp_rst are still high from reset
+        IDLE: state <= RESET_AMP;
 
         RESET_AMP: begin
           amp_rst <= 1'b0;

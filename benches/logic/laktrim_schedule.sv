@@ -15,7 +15,7 @@ module laktrim_schedule #(parameter int N_AMP = 6) (
     logic half_on_e1, done;
   } outputs_t;
 
-  localparam outputs_t RESET_OUTPUTS = {3'b000, 6'b100000, 2'b00};
+  localparam outputs_t RESET_OUTPUTS = {3'b110, 6'b100000, 2'b00};
 
   bit enable = 1'b0;
   int edge_index = 0;
@@ -32,12 +32,14 @@ module laktrim_schedule #(parameter int N_AMP = 6) (
   endfunction
 
   // Edges count from the release of rst_n. Edges 1 and 2 pass the
-  // synchroniser, edge 3 raises cal with the first amp_rst, and each bit then
-  // takes N_AMP + 2 edges.
+  // synchroniser, edge 3 starts the first amp_rst cycle (cal and amp_rst are
+  // high from reset), and each bit then takes N_AMP + 2 edges.
   function automatic outputs_t expected(int edges, logic [5:0] decided);
     outputs_t e = RESET_OUTPUTS;
     int step, bit_index, phase;
     if (edges >= DONE_EDGE) begin
+      e.cal = 1'b0;
+      e.amp_rst = 1'b0;
       e.trim = decided;
       e.half_on_e1 = 1'b1;
       e.done = 1'b1;

@@ -11,7 +11,7 @@ module laktrim_cal_tb #(parameter int N_AMP = 6);
     logic half_on_e1, done;
   } outputs_t;
 
-  localparam outputs_t RESET_OUTPUTS = {3'b000, 6'b100000, 2'b00};
+  localparam outputs_t RESET_OUTPUTS = {3'b110, 6'b100000, 2'b00};
 
   logic clk = 1'b0;
   logic rst_n;
@@ -102,6 +102,8 @@ module laktrim_cal_tb #(parameter int N_AMP = 6);
     outputs_t e = RESET_OUTPUTS;
     int step, bit_index, phase;
     if (edge_index >= CAL_EDGES) begin
+      e.cal = 1'b0;
+      e.amp_rst = 1'b0;
       e.trim = code;
       e.half_on_e1 = 1'b1;
       e.done = 1'b1;

@@ -119,10 +119,10 @@ draws outside CI's seeds that gave no result in the crossing runs.
 | vss | ground | 0 V | ground and substrate |
 | inp, inn | input | vcm +/- 0.1 V in operation, vss to vdd without harm | amplifier inputs |
 | outp, outn | output | 1.85 V to vdd - 0.55 V | outputs, 2 pF load each |
-| vcm | input | 2.0 V | output common mode and the shorted inputs' level during calibration |
+| vcm | input | 2.0 V | output common mode and the shorted inputs' level during reset and calibration |
 | iref | input | 20 uA into the pin | bias reference |
 | clk | input | vddd | 10 MHz calibration clock |
-| rst_n | input | vddd | low resets, the rising edge starts calibration |
+| rst_n | input | vddd | low resets and holds cal and amp_rst high (inputs at vcm, outputs shorted), the rising edge starts calibration |
 | done | output | vddd | high once the code is found and held |
 | trim0 to trim5 | output | vddd | the code found |
 
