@@ -345,12 +345,10 @@ an instance's selft does not survive it, so the mend must be in the
 circuit or in the options of every run, and neither is made yet.
 
 The whole-circuit run at slow_cold, sample 40010003, stopped on 'timestep
-too small' at 5.0001 us, 0.1 ns after a clock edge during the search, at
-bit 1's HBT. At 0 C and 3.0 V every conducting bit sits with its
-base-collector junction forward by about 0.3 V, because e1 is only
-vcm - Vbe (about 1.15 V) and the switch is in triode, so this is the same
-kind of stop as the hot one above, at a bit close to saturation when its
-switch changes.
+too small' at 5.0001 us, 0.1 ns after a clock edge, at bit 1's HBT. It was
+first taken for the same kind of stop as the hot one above, a bit close to
+saturation when its switch changes; the waveforms show another cause, in
+'Trim bits saturated while the macro was held in reset' below.
 
 Current-density warnings in the model's swing deck
 --------------------------------------------------
@@ -393,3 +391,37 @@ choice of the solver's path and leaves every tolerance as it was.
 ``make crossings`` from commit eec0943 (doc/crossings.rst) then ran every
 job with one draw void, the whole-circuit run at slow_cold, sample
 40010003, which stops at 5.0001 us as before.
+
+Trim bits saturated while the macro was held in reset
+-----------------------------------------------------
+
+The void whole-circuit draw at slow_cold (sample 40010003, seed 4001)
+stopped at 5.0001 us, on a clock edge while rst_n was still low, not
+during the search. A copy of its deck with the code shifters' outputs saved
+showed the state of the whole reset: the logic held cal low, so the input
+switches were open, and the inputs, undriven as the operating conditions
+require, had been pulled down by the pair's base current to 0.735 V. e1
+and e2 sat at 0.505 V, and bit 1's HBT had its base at vb = 1.374 V, its
+emitter at 0.495 V and its collector 8 mV above it, hard in saturation, as
+was every conducting bit and the pair. The stop came on a clock edge in
+that state. Any draw could sit there for the 3 us of reset, and the part
+left it only when cal closed the switches at the start of the search.
+
+The logic's reset now holds cal and amp_rst high (rtl/laktrim_cal.sv), as
+the design review's finding on the shifters' power-up states already
+allowed: the switches only short the inputs to vcm and the outputs
+together. Through the reset the inputs sit at vcm, e1 at 1.246 V and bit 1
+at 0.52 V collector to emitter, and the outputs are shorted. The search and
+its cycle count are unchanged, since edge 3 already raised cal and
+amp_rst. The same deck with the new logic image ran through (code 35,
+0.053 mV), and so did the whole job
+(``signoff sim signoff/crossings/laktrim_crossings.toml system --corner
+slow_cold --samples 3 --seed 4001`` at commit 14fecaf, all four runs, worst
+0.053 mV). The start-up bench now powers up in that reset state with the
+loop open, as the macro does, where before it closed a unity-gain loop that
+the operating conditions forbid while done is low.
+
+In the simulations the Icarus image takes its reset state at the first
+clock edge (2 us), because an rst_n that is low from time zero gives it no
+edge; until then the logic's outputs read low, as before this change.
+

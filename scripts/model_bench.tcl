@@ -3,6 +3,7 @@
 # signoff command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDDD)
 
 set root [pwd]
+source [file join [file dirname [info script]] measure.tcl]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "model bench: $name is not set"
@@ -19,13 +20,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -36,7 +30,7 @@ proc write_file {path text} {
 # title line, and $ROOT resolved
 proc compose {source header netlist name} {
     global root run
-    set lines [split [read_file $source] "\n"]
+    set lines [split [measure::read_file $source] "\n"]
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
     set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n$body"
     set path [file join $run $name.sp]
@@ -53,7 +47,7 @@ proc simulate {deck} {
     if {[catch {exec sh -c "cd '$run' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
         fail "ngspice failed on $name: $message (see $log)"
     }
-    set text [read_file $log]
+    set text [measure::read_file $log]
     foreach pattern {{(?n)^\s*Error} {(?n)^\s*ERROR} {(?i)fatal} {(?i)timestep too small}
                      {(?i)singular matrix} {(?i)failed}} {
         if {[regexp $pattern $text line]} {
@@ -113,7 +107,7 @@ dict set model latch_noise [dict get [parameters [simulate $deck] latch_noise la
 
 # latch offset over mismatch draws of the MOS models: the worst draw, with
 # its sign, is the model's
-set nominal [read_file $header]
+set nominal [measure::read_file $header]
 if {![regexp {seed=\d+} $nominal]} {
     fail "no seed option in $header"
 }
@@ -156,7 +150,7 @@ write_file $parameter_file $text
 set image [file join $run model_ac.vvp]
 set sources [list [file join $root model laktrim_rnm.sv] [file join $root rtl laktrim_cal.sv] \
     [file join $root benches model model_ac.sv]]
-if {[catch {exec iverilog -g2012 -o $image -Pmodel_ac.PARAM_FILE="$parameter_file" \
+if {[catch {exec iverilog -g2012 -I [file join $root benches model] -o $image -Pmodel_ac.PARAM_FILE="$parameter_file" \
         -Pmodel_ac.VDD=$env(SIGNOFF_VDD) -Pmodel_ac.VDDD=$env(SIGNOFF_VDDD) {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
@@ -164,7 +158,7 @@ set log [file join $run model_ac.log]
 if {[catch {exec sh -c "cd '$run' && vvp -n '$image' > '$log' 2>&1"} message]} {
     fail "vvp failed: $message (see $log)"
 }
-set text [read_file $log]
+set text [measure::read_file $log]
 if {[regexp -line {(?i)^.*(fatal|error).*$} $text line]} {
     fail "model: '$line' in $log"
 }

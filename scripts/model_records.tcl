@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/model_records.tcl BUILD_DIR RECORD_DIR [DRAWS]
 
+source [file join [file dirname [info script]] measure.tcl]
+
 lassign $argv build records draws
 if {$build eq "" || $records eq ""} {
     puts stderr "usage: tclsh scripts/model_records.tcl BUILD_DIR RECORD_DIR \[DRAWS\]"
@@ -16,15 +18,8 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # corner conditions from the locked limits
-set limits [read_file signoff/laktrim.limits.toml]
+set limits [measure::read_file signoff/laktrim.limits.toml]
 set conditions [dict create]
 foreach block [lrange [split [regsub -all {\[\[corner\]\]} $limits "\x01"] "\x01"] 1 end] {
     set block [lindex [split [regsub -all {\n\[} $block "\x02\["] "\x02"] 0]
@@ -56,7 +51,7 @@ proc compile {image top parameters} {
     dict for {name value} $parameters {
         lappend options -P$top.$name=$value
     }
-    if {[catch {exec iverilog -g2012 -o $image {*}$options {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I benches/model -o $image {*}$options {*}$sources 2>@1} message]} {
         fail "iverilog failed on $top: $message"
     }
 }
@@ -65,7 +60,7 @@ proc simulate {image log} {
     if {[catch {exec vvp -n $image > $log 2>@1} message]} {
         fail "vvp failed on $image: $message"
     }
-    set text [read_file $log]
+    set text [measure::read_file $log]
     if {[regexp -line {(?i)^.*(fatal|error).*$} $text line]} {
         fail "'$line' in $log"
     }
@@ -89,9 +84,9 @@ foreach corner $corners {
     if {![file exists $parameter_file]} {
         fail "no parameter file from the model bench at $corner"
     }
-    set parameters [string trim [read_file $parameter_file]]
+    set parameters [string trim [measure::read_file $parameter_file]]
     set agreement "not printed"
-    regexp {ugb_error_pct=([-0-9.e+]+)} [read_file $bench_log] -> agreement
+    regexp {ugb_error_pct=([-0-9.e+]+)} [measure::read_file $bench_log] -> agreement
     set heading "$corner: $process process, $vdd V, $temp C; parameters from the model bench (UGB within $agreement % of the transistors)"
 
     set common [dict create PARAM_FILE "\"$parameter_file\"" VDD $vdd VDDD $vddd]

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // open-loop response of laktrim_rnm to small sines with the logic held in
-// reset, the input difference set to the null of the held code
+// reset and cal and amp_rst forced low, as the transistors' ac deck holds
+// them, the input difference set to the null of the held code
 
 module model_ac #(
   parameter PARAM_FILE = "",
@@ -11,12 +12,7 @@ module model_ac #(
   localparam real PI = 3.141592653589793;
   localparam real VCM = 2.0;
 
-  real vdd, vddd, vss, inp, inn, vcm, iref;
-  real outp, outn;
-  logic clk, rst_n, done;
-  logic trim0, trim1, trim2, trim3, trim4, trim5;
-
-  laktrim_rnm #(.PARAM_FILE(PARAM_FILE)) dut (.*);
+  `include "model_pins.svh"
 
   real null_vid;
   real gain_re, gain_im;
@@ -74,20 +70,13 @@ module model_ac #(
   int iteration;
 
   initial begin
-    vdd = VDD;
-    vddd = VDDD;
-    vss = 0.0;
-    vcm = VCM;
-    iref = 20e-6;
-    inp = VCM;
-    inn = VCM;
-    clk = 1'b0;
+    pins_at_rest();
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
+    force dut.cal = 1'b0;
+    force dut.amp_rst = 1'b0;
     #20;
     null_vid = dut.correction - dut.vos_untrimmed;
-    if (dut.cal !== 1'b0 || dut.amp_rst !== 1'b0)
-      $fatal(1, "model_ac: logic not held in reset");
     #500;
 
     // DC gain at 1 kHz, as the transistors' deck reads it

@@ -17,12 +17,7 @@ module model_calibration #(
   localparam int BINS = 50;
   localparam real BIN_MV = 0.02;
 
-  real vdd, vddd, vss, inp, inn, vcm, iref;
-  real outp, outn;
-  logic clk, rst_n, done;
-  logic trim0, trim1, trim2, trim3, trim4, trim5;
-
-  laktrim_rnm #(.PARAM_FILE(PARAM_FILE)) dut (.*);
+  `include "model_pins.svh"
 
   always #50 clk = ~clk;
 
@@ -32,14 +27,7 @@ module model_calibration #(
   int draw, cycles, bin, seed, failures, slow, index;
 
   initial begin
-    vdd = VDD;
-    vddd = VDDD;
-    vss = 0.0;
-    vcm = VCM;
-    iref = 20e-6;
-    inp = VCM;
-    inn = VCM;
-    clk = 1'b0;
+    pins_at_rest();
     rst_n = 1'b1;
     seed = SEED;
     for (index = 0; index < BINS + 2; index++)

@@ -12,12 +12,7 @@ module model_transfer #(
 
   localparam real VCM = 2.0;
 
-  real vdd, vddd, vss, inp, inn, vcm, iref;
-  real outp, outn;
-  logic clk, rst_n, done;
-  logic trim0, trim1, trim2, trim3, trim4, trim5;
-
-  laktrim_rnm #(.PARAM_FILE(PARAM_FILE)) dut (.*);
+  `include "model_pins.svh"
 
   // unity-gain loop, closed one model step behind
   always @(dut.stepped) begin
@@ -30,14 +25,7 @@ module model_transfer #(
   int code, samples, index;
 
   initial begin
-    vdd = VDD;
-    vddd = VDDD;
-    vss = 0.0;
-    vcm = VCM;
-    iref = 20e-6;
-    inp = VCM;
-    inn = VCM;
-    clk = 1'b0;
+    pins_at_rest();
     rst_n = 1'b0;
     #1;
     dut.step_ns = STEP_NS;
