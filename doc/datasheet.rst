@@ -569,7 +569,8 @@ bench from 27 C, with the code found at 27 C and held.
 
 .. image:: startup.png
 
-Start-up of the output common mode from the supply ramp.
+Start-up of the output common mode from the supply ramp, with the logic in
+reset: the inputs held at vcm and the outputs shorted.
 
 Layout
 ------

@@ -30,10 +30,10 @@ module laktrim_cal #(parameter int N_AMP = 6) (
   // the synchroniser and edge 3 starts the first amp_rst cycle. Each bit
   // takes N_AMP + 2 edges (amp_rst, N_AMP integrating, strobe), and the edge
   // that ends the bit-0 strobe raises done, edge 2 + 6 x (N_AMP + 2) + 1.
-  // Reset holds cal and amp_rst high, so that the input switches park the
-  // undriven inputs at vcm and the outputs are shorted: with cal low the
-  // inputs floated down to 0.7 V and drove the pair and every trim bit into
-  // saturation until the search began.
+  // reset holds cal and amp_rst high, so the input switches park the
+  // undriven inputs at vcm and the outputs stay shorted. With cal low in
+  // reset the inputs floated down to 0.7 V and saturated the pair and the
+  // trim bits until the search began.
   always_ff @(posedge clk or negedge search_rst_n)
     if (!search_rst_n) begin
       state <= IDLE;
