@@ -2,7 +2,7 @@ Crossings
 =========
 
 Written by scripts/crossings.tcl (`make crossings`), which ran each job
-below, starting on 2026-12-26 at commit eec0943.
+below, starting on 2026-12-26 at commit 14fecaf.
 Each job is one signoff sim; its output is quoted whole, so every
 figure is here, met or not. A row that a job names was judged at the
 job's own corner. CPU time is the user and system time of each
@@ -11,9 +11,9 @@ ngspice run, sampled once a second while it ran.
 short_slow_cold
 ---------------
 
-Command, 42 s wall::
+Command, 45 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner slow_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_slow_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner slow_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross3/build/crossings/short_slow_cold
 
 Output::
 
@@ -34,49 +34,49 @@ Output::
 
 CPU time of each run::
 
-    ac         slow_cold_vicm_-0.1                          10.3 s
-    ac         slow_cold_vicm_0.0                            7.3 s
-    ac         slow_cold_vicm_0.1                            5.3 s
-    degen      slow_cold_vicm_-0.1                          11.4 s
-    degen      slow_cold_vicm_0.0                            7.3 s
-    degen      slow_cold_vicm_0.1                            8.3 s
-    trim       slow_cold_vicm_-0.1                          25.3 s
-    trim       slow_cold_vicm_0.0                           26.1 s
-    trim       slow_cold_vicm_0.1                           27.4 s
+    ac         slow_cold_vicm_-0.1                           6.9 s
+    ac         slow_cold_vicm_0.0                            9.9 s
+    ac         slow_cold_vicm_0.1                            7.9 s
+    degen      slow_cold_vicm_-0.1                           8.9 s
+    degen      slow_cold_vicm_0.0                            6.9 s
+    degen      slow_cold_vicm_0.1                           11.9 s
+    trim       slow_cold_vicm_-0.1                          28.8 s
+    trim       slow_cold_vicm_0.0                           25.2 s
+    trim       slow_cold_vicm_0.1                           31.2 s
 
 loops_slow_cold
 ---------------
 
-Command, 68 s wall::
+Command, 78 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner slow_cold --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_slow_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner slow_cold --samples 0 -j 6 --out /tmp/cross3/build/crossings/loops_slow_cold
 
 Output::
 
     cmfb slow_cold: loop_dc_db=68.508, cm_ugb=1.2756e+07, cm_phase=-108.01, pm_deg=71.989
-    startup slow_cold: cm_end=-0.83514, cm_offset_mv=0.83514, settle_us=1.9419
-    startup slow_cold temp=100 vdd=3.0: cm_end=0.54591, cm_offset_mv=0.54591, settle_us=1.649
+    startup slow_cold: cm_end=-0.56584, cm_offset_mv=0.56584, settle_us=1.9091
+    startup slow_cold temp=100 vdd=3.0: cm_end=1.1316, cm_offset_mv=1.1316, settle_us=1.629
     overload slow_cold: rev1_max=0.62739, rev2_max=0.62746, spread_max=0.87535, vbe_reverse_max_v=0.87535, inp_ma_max=2.0792, inn_ma_max=2.0793, vce_max_v=0.87535
     row cmfb_phase_margin, met on the schematic: 71.9894 deg (at least 45) at slow_cold
-    row startup, met on the schematic: 1.94194 us (at most 3) at slow_cold
-    row startup_low_supply_hot, met on the schematic: 1.64899 us (at most 3) at slow_cold temp=100 vdd=3.0
+    row startup, met on the schematic: 1.90908 us (at most 3) at slow_cold
+    row startup_low_supply_hot, met on the schematic: 1.62901 us (at most 3) at slow_cold temp=100 vdd=3.0
     row overload_vce, met on the schematic: 0.875346 V (at most 1) at slow_cold
     row vbe_reverse, met on the schematic: 0.875346 V (at most 1) at slow_cold
     Not a sign-off. Schematic of bias, cascode_load, cmfb, input_switch, output_reset and 4 more; runs in build/crossings/loops_slow_cold/spec
 
 CPU time of each run::
 
-    cmfb       slow_cold                                     4.8 s
-    overload   slow_cold                                    63.3 s
-    startup    slow_cold                                    32.0 s
-    startup    slow_cold_temp_100_vdd_3.0                   36.0 s
+    cmfb       slow_cold                                     4.6 s
+    overload   slow_cold                                    71.1 s
+    startup    slow_cold                                    34.8 s
+    startup    slow_cold_temp_100_vdd_3.0                   45.9 s
 
 short_ff_hot_low
 ----------------
 
-Command, 39 s wall::
+Command, 51 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ff_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross3/build/crossings/short_ff_hot_low
 
 Output::
 
@@ -97,49 +97,49 @@ Output::
 
 CPU time of each run::
 
-    ac         ff_hot_low_vicm_-0.1                          8.6 s
-    ac         ff_hot_low_vicm_0.0                           7.6 s
-    ac         ff_hot_low_vicm_0.1                           7.6 s
-    degen      ff_hot_low_vicm_-0.1                          7.6 s
-    degen      ff_hot_low_vicm_0.0                           9.6 s
-    degen      ff_hot_low_vicm_0.1                           5.6 s
-    trim       ff_hot_low_vicm_-0.1                         24.1 s
-    trim       ff_hot_low_vicm_0.0                          24.5 s
-    trim       ff_hot_low_vicm_0.1                          23.2 s
+    ac         ff_hot_low_vicm_-0.1                          5.7 s
+    ac         ff_hot_low_vicm_0.0                           8.7 s
+    ac         ff_hot_low_vicm_0.1                           5.7 s
+    degen      ff_hot_low_vicm_-0.1                          9.7 s
+    degen      ff_hot_low_vicm_0.0                          10.7 s
+    degen      ff_hot_low_vicm_0.1                           8.7 s
+    trim       ff_hot_low_vicm_-0.1                         23.4 s
+    trim       ff_hot_low_vicm_0.0                          39.5 s
+    trim       ff_hot_low_vicm_0.1                          33.1 s
 
 loops_ff_hot_low
 ----------------
 
-Command, 73 s wall::
+Command, 83 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_hot_low --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ff_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_hot_low --samples 0 -j 6 --out /tmp/cross3/build/crossings/loops_ff_hot_low
 
 Output::
 
     cmfb ff_hot_low: loop_dc_db=62.729, cm_ugb=1.3495e+07, cm_phase=-112.54, pm_deg=67.463
-    startup ff_hot_low: cm_end=0.085189, cm_offset_mv=0.085189, settle_us=1.0339
-    startup ff_hot_low temp=100 vdd=3.0: cm_end=0.085189, cm_offset_mv=0.085189, settle_us=1.0339
+    startup ff_hot_low: cm_end=0.27053, cm_offset_mv=0.27053, settle_us=1.0239
+    startup ff_hot_low temp=100 vdd=3.0: cm_end=0.27053, cm_offset_mv=0.27053, settle_us=1.0239
     overload ff_hot_low: rev1_max=0.6822, rev2_max=0.68242, spread_max=0.77633, vbe_reverse_max_v=0.77633, inp_ma_max=2.5773, inn_ma_max=2.5769, vce_max_v=0.77633
     row cmfb_phase_margin, met on the schematic: 67.4626 deg (at least 45) at ff_hot_low
-    row startup, met on the schematic: 1.03395 us (at most 3) at ff_hot_low
-    row startup_low_supply_hot, met on the schematic: 1.03395 us (at most 3) at ff_hot_low temp=100 vdd=3.0
+    row startup, met on the schematic: 1.02386 us (at most 3) at ff_hot_low
+    row startup_low_supply_hot, met on the schematic: 1.02386 us (at most 3) at ff_hot_low temp=100 vdd=3.0
     row overload_vce, met on the schematic: 0.776334 V (at most 1) at ff_hot_low
     row vbe_reverse, met on the schematic: 0.776334 V (at most 1) at ff_hot_low
     Not a sign-off. Schematic of bias, cascode_load, cmfb, input_switch, output_reset and 4 more; runs in build/crossings/loops_ff_hot_low/spec
 
 CPU time of each run::
 
-    cmfb       ff_hot_low                                    4.0 s
-    overload   ff_hot_low                                   68.5 s
-    startup    ff_hot_low                                   34.2 s
-    startup    ff_hot_low_temp_100_vdd_3.0                  37.3 s
+    cmfb       ff_hot_low                                    6.6 s
+    overload   ff_hot_low                                   76.2 s
+    startup    ff_hot_low                                   43.9 s
+    startup    ff_hot_low_temp_100_vdd_3.0                  37.9 s
 
 short_ss_hot_low
 ----------------
 
-Command, 47 s wall::
+Command, 48 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ss_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_hot_low --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross3/build/crossings/short_ss_hot_low
 
 Output::
 
@@ -160,49 +160,49 @@ Output::
 
 CPU time of each run::
 
-    ac         ss_hot_low_vicm_-0.1                          6.9 s
-    ac         ss_hot_low_vicm_0.0                           5.9 s
-    ac         ss_hot_low_vicm_0.1                           5.9 s
-    degen      ss_hot_low_vicm_-0.1                          6.9 s
-    degen      ss_hot_low_vicm_0.0                           8.9 s
-    degen      ss_hot_low_vicm_0.1                           5.9 s
-    trim       ss_hot_low_vicm_-0.1                         25.7 s
-    trim       ss_hot_low_vicm_0.0                          28.6 s
-    trim       ss_hot_low_vicm_0.1                          34.3 s
+    ac         ss_hot_low_vicm_-0.1                         10.2 s
+    ac         ss_hot_low_vicm_0.0                          10.2 s
+    ac         ss_hot_low_vicm_0.1                           7.2 s
+    degen      ss_hot_low_vicm_-0.1                          8.2 s
+    degen      ss_hot_low_vicm_0.0                           7.2 s
+    degen      ss_hot_low_vicm_0.1                           7.2 s
+    trim       ss_hot_low_vicm_-0.1                         28.0 s
+    trim       ss_hot_low_vicm_0.0                          34.9 s
+    trim       ss_hot_low_vicm_0.1                          31.3 s
 
 loops_ss_hot_low
 ----------------
 
-Command, 63 s wall::
+Command, 70 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_hot_low --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ss_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_hot_low --samples 0 -j 6 --out /tmp/cross3/build/crossings/loops_ss_hot_low
 
 Output::
 
     cmfb ss_hot_low: loop_dc_db=65.986, cm_ugb=1.0967e+07, cm_phase=-108.21, pm_deg=71.787
-    startup ss_hot_low: cm_end=0.54591, cm_offset_mv=0.54591, settle_us=1.649
-    startup ss_hot_low temp=100 vdd=3.0: cm_end=0.54591, cm_offset_mv=0.54591, settle_us=1.649
+    startup ss_hot_low: cm_end=1.1316, cm_offset_mv=1.1316, settle_us=1.629
+    startup ss_hot_low temp=100 vdd=3.0: cm_end=1.1316, cm_offset_mv=1.1316, settle_us=1.629
     overload ss_hot_low: rev1_max=0.69533, rev2_max=0.69554, spread_max=0.79297, vbe_reverse_max_v=0.79297, inp_ma_max=2.1528, inn_ma_max=2.1529, vce_max_v=0.79297
     row cmfb_phase_margin, met on the schematic: 71.7873 deg (at least 45) at ss_hot_low
-    row startup, met on the schematic: 1.64899 us (at most 3) at ss_hot_low
-    row startup_low_supply_hot, met on the schematic: 1.64899 us (at most 3) at ss_hot_low temp=100 vdd=3.0
+    row startup, met on the schematic: 1.62901 us (at most 3) at ss_hot_low
+    row startup_low_supply_hot, met on the schematic: 1.62901 us (at most 3) at ss_hot_low temp=100 vdd=3.0
     row overload_vce, met on the schematic: 0.792975 V (at most 1) at ss_hot_low
     row vbe_reverse, met on the schematic: 0.792975 V (at most 1) at ss_hot_low
     Not a sign-off. Schematic of bias, cascode_load, cmfb, input_switch, output_reset and 4 more; runs in build/crossings/loops_ss_hot_low/spec
 
 CPU time of each run::
 
-    cmfb       ss_hot_low                                    5.6 s
-    overload   ss_hot_low                                   58.0 s
-    startup    ss_hot_low                                   40.9 s
-    startup    ss_hot_low_temp_100_vdd_3.0                  43.9 s
+    cmfb       ss_hot_low                                    4.0 s
+    overload   ss_hot_low                                   65.5 s
+    startup    ss_hot_low                                   38.3 s
+    startup    ss_hot_low_temp_100_vdd_3.0                  40.3 s
 
 short_ss_fast_passives_cold
 ---------------------------
 
-Command, 41 s wall::
+Command, 48 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_fast_passives_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ss_fast_passives_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ss_fast_passives_cold --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross3/build/crossings/short_ss_fast_passives_cold
 
 Output::
 
@@ -223,49 +223,49 @@ Output::
 
 CPU time of each run::
 
-    ac         ss_fast_passives_cold_vicm_-0.1               6.5 s
-    ac         ss_fast_passives_cold_vicm_0.0                5.4 s
-    ac         ss_fast_passives_cold_vicm_0.1                7.5 s
-    degen      ss_fast_passives_cold_vicm_-0.1               8.5 s
-    degen      ss_fast_passives_cold_vicm_0.0                9.5 s
-    degen      ss_fast_passives_cold_vicm_0.1               11.5 s
-    trim       ss_fast_passives_cold_vicm_-0.1              24.8 s
-    trim       ss_fast_passives_cold_vicm_0.0               29.5 s
-    trim       ss_fast_passives_cold_vicm_0.1               26.0 s
+    ac         ss_fast_passives_cold_vicm_-0.1               6.9 s
+    ac         ss_fast_passives_cold_vicm_0.0                8.9 s
+    ac         ss_fast_passives_cold_vicm_0.1                9.9 s
+    degen      ss_fast_passives_cold_vicm_-0.1               8.9 s
+    degen      ss_fast_passives_cold_vicm_0.0                8.9 s
+    degen      ss_fast_passives_cold_vicm_0.1                7.8 s
+    trim       ss_fast_passives_cold_vicm_-0.1              27.9 s
+    trim       ss_fast_passives_cold_vicm_0.0               33.6 s
+    trim       ss_fast_passives_cold_vicm_0.1               29.8 s
 
 loops_ss_fast_passives_cold
 ---------------------------
 
-Command, 70 s wall::
+Command, 89 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_fast_passives_cold --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ss_fast_passives_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ss_fast_passives_cold --samples 0 -j 6 --out /tmp/cross3/build/crossings/loops_ss_fast_passives_cold
 
 Output::
 
     cmfb ss_fast_passives_cold: loop_dc_db=63.055, cm_ugb=1.5009e+07, cm_phase=-111.94, pm_deg=68.059
-    startup ss_fast_passives_cold: cm_end=-1.617, cm_offset_mv=1.617, settle_us=1.1852
-    startup ss_fast_passives_cold temp=100 vdd=3.0: cm_end=-1.0352, cm_offset_mv=1.0352, settle_us=1.0292
+    startup ss_fast_passives_cold: cm_end=-1.5277, cm_offset_mv=1.5277, settle_us=1.1661
+    startup ss_fast_passives_cold temp=100 vdd=3.0: cm_end=-0.83648, cm_offset_mv=0.83648, settle_us=1.0157
     overload ss_fast_passives_cold: rev1_max=0.56659, rev2_max=0.56666, spread_max=0.86114, vbe_reverse_max_v=0.86114, inp_ma_max=2.4795, inn_ma_max=2.4795, vce_max_v=0.86114
     row cmfb_phase_margin, met on the schematic: 68.0593 deg (at least 45) at ss_fast_passives_cold
-    row startup, met on the schematic: 1.18522 us (at most 3) at ss_fast_passives_cold
-    row startup_low_supply_hot, met on the schematic: 1.02919 us (at most 3) at ss_fast_passives_cold temp=100 vdd=3.0
+    row startup, met on the schematic: 1.16605 us (at most 3) at ss_fast_passives_cold
+    row startup_low_supply_hot, met on the schematic: 1.01573 us (at most 3) at ss_fast_passives_cold temp=100 vdd=3.0
     row overload_vce, met on the schematic: 0.861137 V (at most 1) at ss_fast_passives_cold
     row vbe_reverse, met on the schematic: 0.861137 V (at most 1) at ss_fast_passives_cold
     Not a sign-off. Schematic of bias, cascode_load, cmfb, input_switch, output_reset and 4 more; runs in build/crossings/loops_ss_fast_passives_cold/spec
 
 CPU time of each run::
 
-    cmfb       ss_fast_passives_cold                         3.5 s
-    overload   ss_fast_passives_cold                        63.9 s
-    startup    ss_fast_passives_cold                        36.7 s
-    startup    ss_fast_passives_cold_temp_100_vdd_3.0       34.7 s
+    cmfb       ss_fast_passives_cold                         7.5 s
+    overload   ss_fast_passives_cold                        83.2 s
+    startup    ss_fast_passives_cold                        47.9 s
+    startup    ss_fast_passives_cold_temp_100_vdd_3.0       48.9 s
 
 short_ff_slow_passives_hot
 --------------------------
 
-Command, 43 s wall::
+Command, 57 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_slow_passives_hot --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross2/build/crossings/short_ff_slow_passives_hot
+    signoff sim signoff/crossings/laktrim_crossings.toml ac trim degen --corner ff_slow_passives_hot --samples 0 --at vicm=-0.1,0,0.1 -j 6 --out /tmp/cross3/build/crossings/short_ff_slow_passives_hot
 
 Output::
 
@@ -286,49 +286,49 @@ Output::
 
 CPU time of each run::
 
-    ac         ff_slow_passives_hot_vicm_-0.1                5.6 s
-    ac         ff_slow_passives_hot_vicm_0.0                 5.6 s
-    ac         ff_slow_passives_hot_vicm_0.1                 6.6 s
-    degen      ff_slow_passives_hot_vicm_-0.1                6.6 s
-    degen      ff_slow_passives_hot_vicm_0.0                 6.6 s
-    degen      ff_slow_passives_hot_vicm_0.1                 6.6 s
-    trim       ff_slow_passives_hot_vicm_-0.1               33.1 s
-    trim       ff_slow_passives_hot_vicm_0.0                29.8 s
-    trim       ff_slow_passives_hot_vicm_0.1                24.1 s
+    ac         ff_slow_passives_hot_vicm_-0.1                6.5 s
+    ac         ff_slow_passives_hot_vicm_0.0                 9.5 s
+    ac         ff_slow_passives_hot_vicm_0.1                12.5 s
+    degen      ff_slow_passives_hot_vicm_-0.1               13.6 s
+    degen      ff_slow_passives_hot_vicm_0.0                 8.5 s
+    degen      ff_slow_passives_hot_vicm_0.1                12.5 s
+    trim       ff_slow_passives_hot_vicm_-0.1               43.4 s
+    trim       ff_slow_passives_hot_vicm_0.0                39.1 s
+    trim       ff_slow_passives_hot_vicm_0.1                34.8 s
 
 loops_ff_slow_passives_hot
 --------------------------
 
-Command, 91 s wall::
+Command, 82 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_slow_passives_hot --samples 0 -j 6 --out /tmp/cross2/build/crossings/loops_ff_slow_passives_hot
+    signoff sim signoff/crossings/laktrim_crossings.toml cmfb startup overload --corner ff_slow_passives_hot --samples 0 -j 6 --out /tmp/cross3/build/crossings/loops_ff_slow_passives_hot
 
 Output::
 
     cmfb ff_slow_passives_hot: loop_dc_db=73.056, cm_ugb=1.1528e+07, cm_phase=-108.55, pm_deg=71.452
-    startup ff_slow_passives_hot: cm_end=1.6258, cm_offset_mv=1.6258, settle_us=1.6413
-    startup ff_slow_passives_hot temp=100 vdd=3.0: cm_end=1.5033, cm_offset_mv=1.5033, settle_us=1.656
+    startup ff_slow_passives_hot: cm_end=2.1759, cm_offset_mv=2.1759, settle_us=1.6335
+    startup ff_slow_passives_hot temp=100 vdd=3.0: cm_end=2.0587, cm_offset_mv=2.0587, settle_us=1.6433
     overload ff_slow_passives_hot: rev1_max=0.75869, rev2_max=0.75874, spread_max=0.80378, vbe_reverse_max_v=0.80378, inp_ma_max=2.8092, inn_ma_max=2.8091, vce_max_v=0.80515
     row cmfb_phase_margin, met on the schematic: 71.4521 deg (at least 45) at ff_slow_passives_hot
-    row startup, met on the schematic: 1.64129 us (at most 3) at ff_slow_passives_hot
-    row startup_low_supply_hot, met on the schematic: 1.65596 us (at most 3) at ff_slow_passives_hot temp=100 vdd=3.0
+    row startup, met on the schematic: 1.63348 us (at most 3) at ff_slow_passives_hot
+    row startup_low_supply_hot, met on the schematic: 1.64328 us (at most 3) at ff_slow_passives_hot temp=100 vdd=3.0
     row overload_vce, met on the schematic: 0.805149 V (at most 1) at ff_slow_passives_hot
     row vbe_reverse, met on the schematic: 0.803781 V (at most 1) at ff_slow_passives_hot
     Not a sign-off. Schematic of bias, cascode_load, cmfb, input_switch, output_reset and 4 more; runs in build/crossings/loops_ff_slow_passives_hot/spec
 
 CPU time of each run::
 
-    cmfb       ff_slow_passives_hot                          5.1 s
-    overload   ff_slow_passives_hot                         85.8 s
-    startup    ff_slow_passives_hot                         44.5 s
-    startup    ff_slow_passives_hot_temp_100_vdd_3.0        46.5 s
+    cmfb       ff_slow_passives_hot                          7.7 s
+    overload   ff_slow_passives_hot                         75.2 s
+    startup    ff_slow_passives_hot                         42.0 s
+    startup    ff_slow_passives_hot_temp_100_vdd_3.0        37.9 s
 
 mismatch_tt
 -----------
 
-Command, 371 s wall::
+Command, 419 s wall::
 
-    signoff sim signoff/laktrim.toml trim drift degen --corner tt --samples 24 --seed 3001 -j 6 --out /tmp/cross2/build/crossings/mismatch_tt
+    signoff sim signoff/laktrim.toml trim drift degen --corner tt --samples 24 --seed 3001 -j 6 --out /tmp/cross3/build/crossings/mismatch_tt
 
 Output::
 
@@ -349,134 +349,134 @@ Output::
 
 CPU time of each run::
 
-    degen      tt                                            6.2 s
-    degen      tt_sample_30010001                           11.3 s
-    degen      tt_sample_30010002                            7.2 s
-    degen      tt_sample_30010003                            8.2 s
-    degen      tt_sample_30010004                            6.2 s
-    degen      tt_sample_30010005                            9.2 s
-    degen      tt_sample_30010006                            8.5 s
-    degen      tt_sample_30010007                           10.6 s
-    degen      tt_sample_30010008                            8.4 s
-    degen      tt_sample_30010009                           12.6 s
-    degen      tt_sample_30010010                           11.3 s
-    degen      tt_sample_30010011                            8.0 s
-    degen      tt_sample_30010012                            9.7 s
-    degen      tt_sample_30010013                            7.8 s
-    degen      tt_sample_30010014                            7.0 s
-    degen      tt_sample_30010015                            7.2 s
-    degen      tt_sample_30010016                            7.6 s
-    degen      tt_sample_30010017                            8.2 s
-    degen      tt_sample_30010018                            9.4 s
-    degen      tt_sample_30010019                           11.7 s
-    degen      tt_sample_30010020                            9.3 s
-    degen      tt_sample_30010021                            9.2 s
-    degen      tt_sample_30010022                            9.3 s
-    degen      tt_sample_30010023                           10.7 s
-    degen      tt_sample_30010024                            7.9 s
-    degen      tt_temp_0_sample_30010001                     6.8 s
-    degen      tt_temp_0_sample_30010002                     6.5 s
-    degen      tt_temp_0_sample_30010003                     5.2 s
-    degen      tt_temp_0_sample_30010004                     5.4 s
-    degen      tt_temp_0_sample_30010005                    10.6 s
-    degen      tt_temp_0_sample_30010006                    10.1 s
-    degen      tt_temp_0_sample_30010007                     9.5 s
-    degen      tt_temp_0_sample_30010008                     9.9 s
-    degen      tt_temp_0_sample_30010009                     6.4 s
-    degen      tt_temp_0_sample_30010010                     8.2 s
-    degen      tt_temp_0_sample_30010011                     8.6 s
-    degen      tt_temp_0_sample_30010012                     8.6 s
-    degen      tt_temp_0_sample_30010013                     9.4 s
-    degen      tt_temp_0_sample_30010014                     6.8 s
-    degen      tt_temp_0_sample_30010015                     9.7 s
+    degen      tt                                            8.3 s
+    degen      tt_sample_30010001                            9.2 s
+    degen      tt_sample_30010002                            5.8 s
+    degen      tt_sample_30010003                            5.5 s
+    degen      tt_sample_30010004                            5.4 s
+    degen      tt_sample_30010005                            6.7 s
+    degen      tt_sample_30010006                            7.1 s
+    degen      tt_sample_30010007                            7.4 s
+    degen      tt_sample_30010008                            6.4 s
+    degen      tt_sample_30010009                            7.8 s
+    degen      tt_sample_30010010                            5.6 s
+    degen      tt_sample_30010011                            5.5 s
+    degen      tt_sample_30010012                            5.0 s
+    degen      tt_sample_30010013                            5.8 s
+    degen      tt_sample_30010014                            6.5 s
+    degen      tt_sample_30010015                            6.3 s
+    degen      tt_sample_30010016                            6.5 s
+    degen      tt_sample_30010017                            6.2 s
+    degen      tt_sample_30010018                            5.1 s
+    degen      tt_sample_30010019                            6.6 s
+    degen      tt_sample_30010020                            6.8 s
+    degen      tt_sample_30010021                            8.2 s
+    degen      tt_sample_30010022                            7.3 s
+    degen      tt_sample_30010023                            7.8 s
+    degen      tt_sample_30010024                           10.1 s
+    degen      tt_temp_0_sample_30010001                     7.4 s
+    degen      tt_temp_0_sample_30010002                    11.7 s
+    degen      tt_temp_0_sample_30010003                    10.7 s
+    degen      tt_temp_0_sample_30010004                     5.6 s
+    degen      tt_temp_0_sample_30010005                    16.7 s
+    degen      tt_temp_0_sample_30010006                     9.1 s
+    degen      tt_temp_0_sample_30010007                     7.6 s
+    degen      tt_temp_0_sample_30010008                    10.9 s
+    degen      tt_temp_0_sample_30010009                     7.1 s
+    degen      tt_temp_0_sample_30010010                     9.8 s
+    degen      tt_temp_0_sample_30010011                     9.5 s
+    degen      tt_temp_0_sample_30010012                     6.6 s
+    degen      tt_temp_0_sample_30010013                     7.5 s
+    degen      tt_temp_0_sample_30010014                     7.6 s
+    degen      tt_temp_0_sample_30010015                     5.5 s
     degen      tt_temp_0_sample_30010016                     6.4 s
-    degen      tt_temp_0_sample_30010017                     7.1 s
-    degen      tt_temp_0_sample_30010018                     6.2 s
-    degen      tt_temp_0_sample_30010019                     7.0 s
-    degen      tt_temp_0_sample_30010020                     9.5 s
-    degen      tt_temp_0_sample_30010021                    11.4 s
-    degen      tt_temp_0_sample_30010022                     8.8 s
-    degen      tt_temp_0_sample_30010023                     9.2 s
-    degen      tt_temp_0_sample_30010024                    11.1 s
-    degen      tt_temp_100_sample_30010001                   9.9 s
-    degen      tt_temp_100_sample_30010002                   7.4 s
-    degen      tt_temp_100_sample_30010003                   7.9 s
-    degen      tt_temp_100_sample_30010004                   5.5 s
-    degen      tt_temp_100_sample_30010005                   8.7 s
-    degen      tt_temp_100_sample_30010006                  10.3 s
-    degen      tt_temp_100_sample_30010007                   7.8 s
-    degen      tt_temp_100_sample_30010008                   8.5 s
-    degen      tt_temp_100_sample_30010009                   9.6 s
-    degen      tt_temp_100_sample_30010010                   8.1 s
-    degen      tt_temp_100_sample_30010011                  11.4 s
-    degen      tt_temp_100_sample_30010012                   8.8 s
-    degen      tt_temp_100_sample_30010013                  12.2 s
-    degen      tt_temp_100_sample_30010014                   8.4 s
-    degen      tt_temp_100_sample_30010015                  10.3 s
-    degen      tt_temp_100_sample_30010016                   9.6 s
-    degen      tt_temp_100_sample_30010017                  10.0 s
-    degen      tt_temp_100_sample_30010018                   8.4 s
-    degen      tt_temp_100_sample_30010019                  10.2 s
-    degen      tt_temp_100_sample_30010020                   8.0 s
-    degen      tt_temp_100_sample_30010021                  13.8 s
-    degen      tt_temp_100_sample_30010022                   8.7 s
-    degen      tt_temp_100_sample_30010023                   8.6 s
-    degen      tt_temp_100_sample_30010024                   7.0 s
-    drift      tt_sample_30010001                           33.1 s
-    drift      tt_sample_30010002                           33.3 s
-    drift      tt_sample_30010003                           32.8 s
-    drift      tt_sample_30010004                           23.2 s
-    drift      tt_sample_30010005                           25.8 s
-    drift      tt_sample_30010006                           32.2 s
-    drift      tt_sample_30010007                           28.6 s
-    drift      tt_sample_30010008                           32.9 s
-    drift      tt_sample_30010009                           31.3 s
-    drift      tt_sample_30010010                           31.2 s
-    drift      tt_sample_30010011                           28.8 s
-    drift      tt_sample_30010012                           28.5 s
-    drift      tt_sample_30010013                           29.9 s
-    drift      tt_sample_30010014                           27.9 s
-    drift      tt_sample_30010015                           32.2 s
-    drift      tt_sample_30010016                           29.9 s
-    drift      tt_sample_30010017                           29.3 s
-    drift      tt_sample_30010018                           28.6 s
-    drift      tt_sample_30010019                           32.2 s
-    drift      tt_sample_30010020                           30.0 s
-    drift      tt_sample_30010021                           34.4 s
-    drift      tt_sample_30010022                           25.9 s
-    drift      tt_sample_30010023                           36.6 s
-    drift      tt_sample_30010024                           36.2 s
-    trim       tt_sample_30010001                           37.0 s
-    trim       tt_sample_30010002                           31.1 s
-    trim       tt_sample_30010003                           30.0 s
-    trim       tt_sample_30010004                           28.0 s
-    trim       tt_sample_30010005                           30.0 s
-    trim       tt_sample_30010006                           27.0 s
-    trim       tt_sample_30010007                           26.9 s
-    trim       tt_sample_30010008                           39.1 s
-    trim       tt_sample_30010009                           35.9 s
-    trim       tt_sample_30010010                           33.9 s
-    trim       tt_sample_30010011                           24.0 s
-    trim       tt_sample_30010012                           30.7 s
-    trim       tt_sample_30010013                           31.8 s
-    trim       tt_sample_30010014                           26.8 s
-    trim       tt_sample_30010015                           29.2 s
-    trim       tt_sample_30010016                           32.1 s
-    trim       tt_sample_30010017                           31.3 s
-    trim       tt_sample_30010018                           24.2 s
-    trim       tt_sample_30010019                           32.9 s
-    trim       tt_sample_30010020                           27.9 s
-    trim       tt_sample_30010021                           28.7 s
-    trim       tt_sample_30010022                           33.6 s
-    trim       tt_sample_30010023                           34.0 s
-    trim       tt_sample_30010024                           30.0 s
+    degen      tt_temp_0_sample_30010017                     8.7 s
+    degen      tt_temp_0_sample_30010018                     7.8 s
+    degen      tt_temp_0_sample_30010019                     7.2 s
+    degen      tt_temp_0_sample_30010020                     6.1 s
+    degen      tt_temp_0_sample_30010021                     8.8 s
+    degen      tt_temp_0_sample_30010022                    10.2 s
+    degen      tt_temp_0_sample_30010023                     9.6 s
+    degen      tt_temp_0_sample_30010024                     7.4 s
+    degen      tt_temp_100_sample_30010001                   9.4 s
+    degen      tt_temp_100_sample_30010002                   8.6 s
+    degen      tt_temp_100_sample_30010003                   8.2 s
+    degen      tt_temp_100_sample_30010004                   5.9 s
+    degen      tt_temp_100_sample_30010005                   9.0 s
+    degen      tt_temp_100_sample_30010006                  12.4 s
+    degen      tt_temp_100_sample_30010007                   8.8 s
+    degen      tt_temp_100_sample_30010008                   9.3 s
+    degen      tt_temp_100_sample_30010009                   8.7 s
+    degen      tt_temp_100_sample_30010010                   8.3 s
+    degen      tt_temp_100_sample_30010011                   7.7 s
+    degen      tt_temp_100_sample_30010012                   9.0 s
+    degen      tt_temp_100_sample_30010013                   9.2 s
+    degen      tt_temp_100_sample_30010014                   7.3 s
+    degen      tt_temp_100_sample_30010015                   7.8 s
+    degen      tt_temp_100_sample_30010016                   5.3 s
+    degen      tt_temp_100_sample_30010017                   6.1 s
+    degen      tt_temp_100_sample_30010018                   7.1 s
+    degen      tt_temp_100_sample_30010019                   6.8 s
+    degen      tt_temp_100_sample_30010020                   7.4 s
+    degen      tt_temp_100_sample_30010021                   8.9 s
+    degen      tt_temp_100_sample_30010022                   9.6 s
+    degen      tt_temp_100_sample_30010023                   8.3 s
+    degen      tt_temp_100_sample_30010024                   4.8 s
+    drift      tt_sample_30010001                           48.0 s
+    drift      tt_sample_30010002                           41.7 s
+    drift      tt_sample_30010003                           31.0 s
+    drift      tt_sample_30010004                           33.1 s
+    drift      tt_sample_30010005                           39.9 s
+    drift      tt_sample_30010006                           38.6 s
+    drift      tt_sample_30010007                           44.5 s
+    drift      tt_sample_30010008                           46.1 s
+    drift      tt_sample_30010009                           46.0 s
+    drift      tt_sample_30010010                           42.2 s
+    drift      tt_sample_30010011                           33.6 s
+    drift      tt_sample_30010012                           38.0 s
+    drift      tt_sample_30010013                           40.4 s
+    drift      tt_sample_30010014                           43.1 s
+    drift      tt_sample_30010015                           41.5 s
+    drift      tt_sample_30010016                           38.4 s
+    drift      tt_sample_30010017                           44.9 s
+    drift      tt_sample_30010018                           36.8 s
+    drift      tt_sample_30010019                           40.3 s
+    drift      tt_sample_30010020                           54.5 s
+    drift      tt_sample_30010021                           38.3 s
+    drift      tt_sample_30010022                           37.3 s
+    drift      tt_sample_30010023                           39.8 s
+    drift      tt_sample_30010024                           39.4 s
+    trim       tt_sample_30010001                           32.1 s
+    trim       tt_sample_30010002                           33.1 s
+    trim       tt_sample_30010003                           28.0 s
+    trim       tt_sample_30010004                           36.2 s
+    trim       tt_sample_30010005                           32.1 s
+    trim       tt_sample_30010006                           39.2 s
+    trim       tt_sample_30010007                           38.8 s
+    trim       tt_sample_30010008                           38.1 s
+    trim       tt_sample_30010009                           44.0 s
+    trim       tt_sample_30010010                           38.6 s
+    trim       tt_sample_30010011                           23.2 s
+    trim       tt_sample_30010012                           28.2 s
+    trim       tt_sample_30010013                           33.6 s
+    trim       tt_sample_30010014                           28.3 s
+    trim       tt_sample_30010015                           33.3 s
+    trim       tt_sample_30010016                           36.8 s
+    trim       tt_sample_30010017                           38.7 s
+    trim       tt_sample_30010018                           27.2 s
+    trim       tt_sample_30010019                           35.0 s
+    trim       tt_sample_30010020                           42.6 s
+    trim       tt_sample_30010021                           33.8 s
+    trim       tt_sample_30010022                           29.2 s
+    trim       tt_sample_30010023                           51.5 s
+    trim       tt_sample_30010024                           43.5 s
 
 mismatch_slow_cold
 ------------------
 
-Command, 384 s wall::
+Command, 434 s wall::
 
-    signoff sim signoff/laktrim.toml trim drift degen --corner slow_cold --samples 24 --seed 3002 -j 6 --out /tmp/cross2/build/crossings/mismatch_slow_cold
+    signoff sim signoff/laktrim.toml trim drift degen --corner slow_cold --samples 24 --seed 3002 -j 6 --out /tmp/cross3/build/crossings/mismatch_slow_cold
 
 Output::
 
@@ -497,134 +497,134 @@ Output::
 
 CPU time of each run::
 
-    degen      slow_cold                                     7.6 s
-    degen      slow_cold_sample_30020001                     8.2 s
-    degen      slow_cold_sample_30020002                    11.2 s
-    degen      slow_cold_sample_30020003                     7.5 s
-    degen      slow_cold_sample_30020004                     8.3 s
-    degen      slow_cold_sample_30020005                     6.0 s
-    degen      slow_cold_sample_30020006                     9.2 s
-    degen      slow_cold_sample_30020007                    10.5 s
-    degen      slow_cold_sample_30020008                     6.9 s
-    degen      slow_cold_sample_30020009                     8.4 s
-    degen      slow_cold_sample_30020010                     7.4 s
-    degen      slow_cold_sample_30020011                     6.8 s
-    degen      slow_cold_sample_30020012                    11.0 s
-    degen      slow_cold_sample_30020013                     6.1 s
-    degen      slow_cold_sample_30020014                     6.0 s
-    degen      slow_cold_sample_30020015                     6.9 s
-    degen      slow_cold_sample_30020016                     4.7 s
-    degen      slow_cold_sample_30020017                     8.6 s
-    degen      slow_cold_sample_30020018                     7.3 s
-    degen      slow_cold_sample_30020019                     7.1 s
-    degen      slow_cold_sample_30020020                     6.6 s
-    degen      slow_cold_sample_30020021                     6.8 s
-    degen      slow_cold_sample_30020022                     8.0 s
-    degen      slow_cold_sample_30020023                    11.5 s
-    degen      slow_cold_sample_30020024                     5.7 s
-    degen      slow_cold_temp_0_sample_30020001              7.0 s
-    degen      slow_cold_temp_0_sample_30020002              6.8 s
-    degen      slow_cold_temp_0_sample_30020003              9.2 s
-    degen      slow_cold_temp_0_sample_30020004              7.2 s
-    degen      slow_cold_temp_0_sample_30020005              6.6 s
-    degen      slow_cold_temp_0_sample_30020006              7.3 s
-    degen      slow_cold_temp_0_sample_30020007              8.7 s
-    degen      slow_cold_temp_0_sample_30020008              7.4 s
-    degen      slow_cold_temp_0_sample_30020009              9.5 s
-    degen      slow_cold_temp_0_sample_30020010              7.2 s
-    degen      slow_cold_temp_0_sample_30020011              8.1 s
-    degen      slow_cold_temp_0_sample_30020012             10.7 s
-    degen      slow_cold_temp_0_sample_30020013              6.9 s
-    degen      slow_cold_temp_0_sample_30020014              6.8 s
-    degen      slow_cold_temp_0_sample_30020015             10.0 s
-    degen      slow_cold_temp_0_sample_30020016              5.0 s
+    degen      slow_cold                                     9.1 s
+    degen      slow_cold_sample_30020001                    10.7 s
+    degen      slow_cold_sample_30020002                     9.9 s
+    degen      slow_cold_sample_30020003                     7.9 s
+    degen      slow_cold_sample_30020004                    13.0 s
+    degen      slow_cold_sample_30020005                    11.9 s
+    degen      slow_cold_sample_30020006                     8.5 s
+    degen      slow_cold_sample_30020007                    10.2 s
+    degen      slow_cold_sample_30020008                     8.4 s
+    degen      slow_cold_sample_30020009                    10.2 s
+    degen      slow_cold_sample_30020010                    10.1 s
+    degen      slow_cold_sample_30020011                    12.3 s
+    degen      slow_cold_sample_30020012                    11.5 s
+    degen      slow_cold_sample_30020013                    12.2 s
+    degen      slow_cold_sample_30020014                    11.2 s
+    degen      slow_cold_sample_30020015                    11.4 s
+    degen      slow_cold_sample_30020016                     6.4 s
+    degen      slow_cold_sample_30020017                     6.8 s
+    degen      slow_cold_sample_30020018                     8.7 s
+    degen      slow_cold_sample_30020019                     7.4 s
+    degen      slow_cold_sample_30020020                    10.7 s
+    degen      slow_cold_sample_30020021                     9.7 s
+    degen      slow_cold_sample_30020022                    10.5 s
+    degen      slow_cold_sample_30020023                    10.5 s
+    degen      slow_cold_sample_30020024                     7.3 s
+    degen      slow_cold_temp_0_sample_30020001             10.1 s
+    degen      slow_cold_temp_0_sample_30020002             14.1 s
+    degen      slow_cold_temp_0_sample_30020003              7.6 s
+    degen      slow_cold_temp_0_sample_30020004             11.6 s
+    degen      slow_cold_temp_0_sample_30020005              9.2 s
+    degen      slow_cold_temp_0_sample_30020006             11.2 s
+    degen      slow_cold_temp_0_sample_30020007             13.5 s
+    degen      slow_cold_temp_0_sample_30020008             11.8 s
+    degen      slow_cold_temp_0_sample_30020009             10.7 s
+    degen      slow_cold_temp_0_sample_30020010             11.3 s
+    degen      slow_cold_temp_0_sample_30020011             11.7 s
+    degen      slow_cold_temp_0_sample_30020012             11.3 s
+    degen      slow_cold_temp_0_sample_30020013             11.7 s
+    degen      slow_cold_temp_0_sample_30020014             10.6 s
+    degen      slow_cold_temp_0_sample_30020015              7.8 s
+    degen      slow_cold_temp_0_sample_30020016              8.7 s
     degen      slow_cold_temp_0_sample_30020017              9.3 s
-    degen      slow_cold_temp_0_sample_30020018              9.8 s
-    degen      slow_cold_temp_0_sample_30020019              6.6 s
-    degen      slow_cold_temp_0_sample_30020020              8.9 s
-    degen      slow_cold_temp_0_sample_30020021              6.6 s
-    degen      slow_cold_temp_0_sample_30020022              9.7 s
-    degen      slow_cold_temp_0_sample_30020023              9.5 s
-    degen      slow_cold_temp_0_sample_30020024              6.2 s
-    degen      slow_cold_temp_100_sample_30020001            7.4 s
-    degen      slow_cold_temp_100_sample_30020002           12.0 s
-    degen      slow_cold_temp_100_sample_30020003            5.9 s
-    degen      slow_cold_temp_100_sample_30020004            9.7 s
-    degen      slow_cold_temp_100_sample_30020005            8.6 s
-    degen      slow_cold_temp_100_sample_30020006            8.0 s
-    degen      slow_cold_temp_100_sample_30020007           11.0 s
-    degen      slow_cold_temp_100_sample_30020008            8.2 s
-    degen      slow_cold_temp_100_sample_30020009            8.4 s
-    degen      slow_cold_temp_100_sample_30020010            8.0 s
-    degen      slow_cold_temp_100_sample_30020011            8.8 s
-    degen      slow_cold_temp_100_sample_30020012            9.5 s
-    degen      slow_cold_temp_100_sample_30020013            7.6 s
-    degen      slow_cold_temp_100_sample_30020014            9.5 s
-    degen      slow_cold_temp_100_sample_30020015            8.3 s
-    degen      slow_cold_temp_100_sample_30020016            5.3 s
-    degen      slow_cold_temp_100_sample_30020017            6.6 s
-    degen      slow_cold_temp_100_sample_30020018            8.6 s
-    degen      slow_cold_temp_100_sample_30020019            6.9 s
-    degen      slow_cold_temp_100_sample_30020020            6.6 s
-    degen      slow_cold_temp_100_sample_30020021            8.4 s
-    degen      slow_cold_temp_100_sample_30020022           11.5 s
-    degen      slow_cold_temp_100_sample_30020023            8.9 s
-    degen      slow_cold_temp_100_sample_30020024           10.6 s
-    drift      slow_cold_sample_30020001                    32.4 s
-    drift      slow_cold_sample_30020002                    38.1 s
-    drift      slow_cold_sample_30020003                    33.3 s
-    drift      slow_cold_sample_30020004                    34.1 s
-    drift      slow_cold_sample_30020005                    29.4 s
-    drift      slow_cold_sample_30020006                    29.3 s
-    drift      slow_cold_sample_30020007                    52.9 s
-    drift      slow_cold_sample_30020008                    40.3 s
-    drift      slow_cold_sample_30020009                    35.1 s
-    drift      slow_cold_sample_30020010                    32.2 s
-    drift      slow_cold_sample_30020011                    40.7 s
-    drift      slow_cold_sample_30020012                    34.4 s
-    drift      slow_cold_sample_30020013                    35.1 s
-    drift      slow_cold_sample_30020014                    31.2 s
-    drift      slow_cold_sample_30020015                    42.2 s
-    drift      slow_cold_sample_30020016                    32.6 s
-    drift      slow_cold_sample_30020017                    35.4 s
-    drift      slow_cold_sample_30020018                    34.2 s
-    drift      slow_cold_sample_30020019                    34.2 s
-    drift      slow_cold_sample_30020020                    31.0 s
-    drift      slow_cold_sample_30020021                    32.7 s
-    drift      slow_cold_sample_30020022                    35.6 s
-    drift      slow_cold_sample_30020023                    35.3 s
-    drift      slow_cold_sample_30020024                    27.6 s
-    trim       slow_cold_sample_30020001                    32.3 s
-    trim       slow_cold_sample_30020002                    26.2 s
-    trim       slow_cold_sample_30020003                    55.5 s
-    trim       slow_cold_sample_30020004                    26.2 s
-    trim       slow_cold_sample_30020005                    26.2 s
-    trim       slow_cold_sample_30020006                    34.3 s
-    trim       slow_cold_sample_30020007                    37.9 s
-    trim       slow_cold_sample_30020008                    27.6 s
-    trim       slow_cold_sample_30020009                    32.5 s
-    trim       slow_cold_sample_30020010                    27.5 s
-    trim       slow_cold_sample_30020011                    43.8 s
-    trim       slow_cold_sample_30020012                    25.6 s
-    trim       slow_cold_sample_30020013                    29.4 s
-    trim       slow_cold_sample_30020014                    38.8 s
-    trim       slow_cold_sample_30020015                    30.7 s
-    trim       slow_cold_sample_30020016                    32.6 s
-    trim       slow_cold_sample_30020017                    27.0 s
-    trim       slow_cold_sample_30020018                    30.1 s
-    trim       slow_cold_sample_30020019                    29.6 s
-    trim       slow_cold_sample_30020020                    25.9 s
-    trim       slow_cold_sample_30020021                    29.4 s
-    trim       slow_cold_sample_30020022                    29.2 s
-    trim       slow_cold_sample_30020023                    32.3 s
-    trim       slow_cold_sample_30020024                    24.1 s
+    degen      slow_cold_temp_0_sample_30020018             11.2 s
+    degen      slow_cold_temp_0_sample_30020019              9.2 s
+    degen      slow_cold_temp_0_sample_30020020             10.6 s
+    degen      slow_cold_temp_0_sample_30020021              7.5 s
+    degen      slow_cold_temp_0_sample_30020022             11.4 s
+    degen      slow_cold_temp_0_sample_30020023             11.1 s
+    degen      slow_cold_temp_0_sample_30020024              6.8 s
+    degen      slow_cold_temp_100_sample_30020001            8.2 s
+    degen      slow_cold_temp_100_sample_30020002           12.2 s
+    degen      slow_cold_temp_100_sample_30020003            8.0 s
+    degen      slow_cold_temp_100_sample_30020004           10.5 s
+    degen      slow_cold_temp_100_sample_30020005            7.9 s
+    degen      slow_cold_temp_100_sample_30020006           14.8 s
+    degen      slow_cold_temp_100_sample_30020007           12.0 s
+    degen      slow_cold_temp_100_sample_30020008            9.3 s
+    degen      slow_cold_temp_100_sample_30020009            7.7 s
+    degen      slow_cold_temp_100_sample_30020010           10.9 s
+    degen      slow_cold_temp_100_sample_30020011            9.1 s
+    degen      slow_cold_temp_100_sample_30020012            8.7 s
+    degen      slow_cold_temp_100_sample_30020013            9.3 s
+    degen      slow_cold_temp_100_sample_30020014            9.4 s
+    degen      slow_cold_temp_100_sample_30020015           10.2 s
+    degen      slow_cold_temp_100_sample_30020016            6.4 s
+    degen      slow_cold_temp_100_sample_30020017           11.3 s
+    degen      slow_cold_temp_100_sample_30020018            8.3 s
+    degen      slow_cold_temp_100_sample_30020019            7.5 s
+    degen      slow_cold_temp_100_sample_30020020           10.1 s
+    degen      slow_cold_temp_100_sample_30020021            7.7 s
+    degen      slow_cold_temp_100_sample_30020022           14.1 s
+    degen      slow_cold_temp_100_sample_30020023           11.9 s
+    degen      slow_cold_temp_100_sample_30020024           11.3 s
+    drift      slow_cold_sample_30020001                    42.1 s
+    drift      slow_cold_sample_30020002                    37.8 s
+    drift      slow_cold_sample_30020003                    39.6 s
+    drift      slow_cold_sample_30020004                    42.5 s
+    drift      slow_cold_sample_30020005                    35.5 s
+    drift      slow_cold_sample_30020006                    32.0 s
+    drift      slow_cold_sample_30020007                    34.0 s
+    drift      slow_cold_sample_30020008                    45.6 s
+    drift      slow_cold_sample_30020009                    45.3 s
+    drift      slow_cold_sample_30020010                    46.1 s
+    drift      slow_cold_sample_30020011                    46.6 s
+    drift      slow_cold_sample_30020012                    37.3 s
+    drift      slow_cold_sample_30020013                    42.5 s
+    drift      slow_cold_sample_30020014                    36.1 s
+    drift      slow_cold_sample_30020015                    36.1 s
+    drift      slow_cold_sample_30020016                    40.1 s
+    drift      slow_cold_sample_30020017                    34.5 s
+    drift      slow_cold_sample_30020018                    39.2 s
+    drift      slow_cold_sample_30020019                    41.2 s
+    drift      slow_cold_sample_30020020                    39.4 s
+    drift      slow_cold_sample_30020021                    35.5 s
+    drift      slow_cold_sample_30020022                    39.9 s
+    drift      slow_cold_sample_30020023                    44.2 s
+    drift      slow_cold_sample_30020024                    49.2 s
+    trim       slow_cold_sample_30020001                    31.8 s
+    trim       slow_cold_sample_30020002                    35.8 s
+    trim       slow_cold_sample_30020003                    36.8 s
+    trim       slow_cold_sample_30020004                    32.8 s
+    trim       slow_cold_sample_30020005                    31.8 s
+    trim       slow_cold_sample_30020006                    26.8 s
+    trim       slow_cold_sample_30020007                    38.5 s
+    trim       slow_cold_sample_30020008                    33.3 s
+    trim       slow_cold_sample_30020009                    34.7 s
+    trim       slow_cold_sample_30020010                    33.5 s
+    trim       slow_cold_sample_30020011                    33.7 s
+    trim       slow_cold_sample_30020012                    37.9 s
+    trim       slow_cold_sample_30020013                    26.4 s
+    trim       slow_cold_sample_30020014                    31.6 s
+    trim       slow_cold_sample_30020015                    35.2 s
+    trim       slow_cold_sample_30020016                    30.9 s
+    trim       slow_cold_sample_30020017                    24.4 s
+    trim       slow_cold_sample_30020018                    29.5 s
+    trim       slow_cold_sample_30020019                    27.5 s
+    trim       slow_cold_sample_30020020                    37.0 s
+    trim       slow_cold_sample_30020021                    36.8 s
+    trim       slow_cold_sample_30020022                    30.3 s
+    trim       slow_cold_sample_30020023                    39.6 s
+    trim       slow_cold_sample_30020024                    30.2 s
 
 mismatch_fast_hot
 -----------------
 
-Command, 389 s wall::
+Command, 429 s wall::
 
-    signoff sim signoff/laktrim.toml trim drift degen --corner fast_hot --samples 24 --seed 3003 -j 6 --out /tmp/cross2/build/crossings/mismatch_fast_hot
+    signoff sim signoff/laktrim.toml trim drift degen --corner fast_hot --samples 24 --seed 3003 -j 6 --out /tmp/cross3/build/crossings/mismatch_fast_hot
 
 Output::
 
@@ -645,246 +645,244 @@ Output::
 
 CPU time of each run::
 
-    degen      fast_hot                                      8.7 s
-    degen      fast_hot_sample_30030001                      8.5 s
-    degen      fast_hot_sample_30030002                      8.2 s
-    degen      fast_hot_sample_30030003                      4.1 s
-    degen      fast_hot_sample_30030004                      7.7 s
-    degen      fast_hot_sample_30030005                      7.1 s
-    degen      fast_hot_sample_30030006                      7.9 s
-    degen      fast_hot_sample_30030007                      5.8 s
-    degen      fast_hot_sample_30030008                      6.8 s
-    degen      fast_hot_sample_30030009                      5.5 s
-    degen      fast_hot_sample_30030010                      7.1 s
-    degen      fast_hot_sample_30030011                      8.3 s
-    degen      fast_hot_sample_30030012                      7.1 s
-    degen      fast_hot_sample_30030013                     13.8 s
-    degen      fast_hot_sample_30030014                      6.0 s
-    degen      fast_hot_sample_30030015                      9.2 s
-    degen      fast_hot_sample_30030016                      7.5 s
-    degen      fast_hot_sample_30030017                      8.3 s
-    degen      fast_hot_sample_30030018                      7.5 s
-    degen      fast_hot_sample_30030019                      5.5 s
-    degen      fast_hot_sample_30030020                      9.0 s
-    degen      fast_hot_sample_30030021                      9.7 s
-    degen      fast_hot_sample_30030022                     13.3 s
-    degen      fast_hot_sample_30030023                      6.1 s
-    degen      fast_hot_sample_30030024                      5.8 s
-    degen      fast_hot_temp_0_sample_30030001              11.7 s
-    degen      fast_hot_temp_0_sample_30030002               9.3 s
-    degen      fast_hot_temp_0_sample_30030003               7.1 s
-    degen      fast_hot_temp_0_sample_30030004              10.0 s
-    degen      fast_hot_temp_0_sample_30030005               9.6 s
-    degen      fast_hot_temp_0_sample_30030006               7.6 s
-    degen      fast_hot_temp_0_sample_30030007               8.4 s
-    degen      fast_hot_temp_0_sample_30030008               8.5 s
-    degen      fast_hot_temp_0_sample_30030009               6.1 s
-    degen      fast_hot_temp_0_sample_30030010               6.5 s
-    degen      fast_hot_temp_0_sample_30030011               7.4 s
-    degen      fast_hot_temp_0_sample_30030012               8.4 s
-    degen      fast_hot_temp_0_sample_30030013               8.4 s
-    degen      fast_hot_temp_0_sample_30030014               6.2 s
-    degen      fast_hot_temp_0_sample_30030015               6.2 s
-    degen      fast_hot_temp_0_sample_30030016               8.8 s
-    degen      fast_hot_temp_0_sample_30030017               8.2 s
-    degen      fast_hot_temp_0_sample_30030018               5.9 s
-    degen      fast_hot_temp_0_sample_30030019              10.3 s
-    degen      fast_hot_temp_0_sample_30030020               7.0 s
-    degen      fast_hot_temp_0_sample_30030021               5.8 s
-    degen      fast_hot_temp_0_sample_30030022               5.4 s
-    degen      fast_hot_temp_0_sample_30030023               4.1 s
-    degen      fast_hot_temp_0_sample_30030024               6.5 s
-    degen      fast_hot_temp_100_sample_30030001             7.8 s
-    degen      fast_hot_temp_100_sample_30030002             7.3 s
-    degen      fast_hot_temp_100_sample_30030003             4.4 s
-    degen      fast_hot_temp_100_sample_30030004             8.0 s
-    degen      fast_hot_temp_100_sample_30030005             6.7 s
-    degen      fast_hot_temp_100_sample_30030006             5.3 s
-    degen      fast_hot_temp_100_sample_30030007             6.7 s
-    degen      fast_hot_temp_100_sample_30030008             6.9 s
-    degen      fast_hot_temp_100_sample_30030009             6.9 s
-    degen      fast_hot_temp_100_sample_30030010             7.0 s
-    degen      fast_hot_temp_100_sample_30030011             8.5 s
-    degen      fast_hot_temp_100_sample_30030012             8.2 s
-    degen      fast_hot_temp_100_sample_30030013             7.2 s
-    degen      fast_hot_temp_100_sample_30030014             7.7 s
-    degen      fast_hot_temp_100_sample_30030015             7.5 s
-    degen      fast_hot_temp_100_sample_30030016             7.7 s
+    degen      fast_hot                                     10.3 s
+    degen      fast_hot_sample_30030001                      7.2 s
+    degen      fast_hot_sample_30030002                      8.0 s
+    degen      fast_hot_sample_30030003                      4.9 s
+    degen      fast_hot_sample_30030004                      9.2 s
+    degen      fast_hot_sample_30030005                      8.0 s
+    degen      fast_hot_sample_30030006                     10.5 s
+    degen      fast_hot_sample_30030007                      5.9 s
+    degen      fast_hot_sample_30030008                      7.3 s
+    degen      fast_hot_sample_30030009                      8.6 s
+    degen      fast_hot_sample_30030010                      8.3 s
+    degen      fast_hot_sample_30030011                     10.1 s
+    degen      fast_hot_sample_30030012                      9.8 s
+    degen      fast_hot_sample_30030013                      8.8 s
+    degen      fast_hot_sample_30030014                      6.2 s
+    degen      fast_hot_sample_30030015                      8.9 s
+    degen      fast_hot_sample_30030016                     12.3 s
+    degen      fast_hot_sample_30030017                      7.7 s
+    degen      fast_hot_sample_30030018                      6.5 s
+    degen      fast_hot_sample_30030019                      8.2 s
+    degen      fast_hot_sample_30030020                      6.7 s
+    degen      fast_hot_sample_30030021                      9.0 s
+    degen      fast_hot_sample_30030022                     13.0 s
+    degen      fast_hot_sample_30030023                      7.0 s
+    degen      fast_hot_sample_30030024                      6.3 s
+    degen      fast_hot_temp_0_sample_30030001               6.9 s
+    degen      fast_hot_temp_0_sample_30030002              10.3 s
+    degen      fast_hot_temp_0_sample_30030003               5.2 s
+    degen      fast_hot_temp_0_sample_30030004               9.0 s
+    degen      fast_hot_temp_0_sample_30030005               8.9 s
+    degen      fast_hot_temp_0_sample_30030006               7.3 s
+    degen      fast_hot_temp_0_sample_30030007               6.0 s
+    degen      fast_hot_temp_0_sample_30030008               7.4 s
+    degen      fast_hot_temp_0_sample_30030009               6.9 s
+    degen      fast_hot_temp_0_sample_30030010               6.2 s
+    degen      fast_hot_temp_0_sample_30030011               8.7 s
+    degen      fast_hot_temp_0_sample_30030012               6.7 s
+    degen      fast_hot_temp_0_sample_30030013               6.3 s
+    degen      fast_hot_temp_0_sample_30030014               4.7 s
+    degen      fast_hot_temp_0_sample_30030015               5.5 s
+    degen      fast_hot_temp_0_sample_30030016               8.2 s
+    degen      fast_hot_temp_0_sample_30030017               6.6 s
+    degen      fast_hot_temp_0_sample_30030018               5.5 s
+    degen      fast_hot_temp_0_sample_30030019               6.3 s
+    degen      fast_hot_temp_0_sample_30030020               6.2 s
+    degen      fast_hot_temp_0_sample_30030021               7.3 s
+    degen      fast_hot_temp_0_sample_30030022              10.6 s
+    degen      fast_hot_temp_0_sample_30030023               3.6 s
+    degen      fast_hot_temp_0_sample_30030024               9.6 s
+    degen      fast_hot_temp_100_sample_30030001             7.5 s
+    degen      fast_hot_temp_100_sample_30030002             7.5 s
+    degen      fast_hot_temp_100_sample_30030003             4.7 s
+    degen      fast_hot_temp_100_sample_30030004            10.1 s
+    degen      fast_hot_temp_100_sample_30030005             5.4 s
+    degen      fast_hot_temp_100_sample_30030006             6.9 s
+    degen      fast_hot_temp_100_sample_30030007             5.4 s
+    degen      fast_hot_temp_100_sample_30030008             9.3 s
+    degen      fast_hot_temp_100_sample_30030009             9.9 s
+    degen      fast_hot_temp_100_sample_30030010             7.8 s
+    degen      fast_hot_temp_100_sample_30030011             8.3 s
+    degen      fast_hot_temp_100_sample_30030012             7.7 s
+    degen      fast_hot_temp_100_sample_30030013             7.3 s
+    degen      fast_hot_temp_100_sample_30030014             9.0 s
+    degen      fast_hot_temp_100_sample_30030015             6.5 s
+    degen      fast_hot_temp_100_sample_30030016             9.8 s
     degen      fast_hot_temp_100_sample_30030017             6.9 s
-    degen      fast_hot_temp_100_sample_30030018             5.3 s
-    degen      fast_hot_temp_100_sample_30030019             6.6 s
-    degen      fast_hot_temp_100_sample_30030020             5.5 s
-    degen      fast_hot_temp_100_sample_30030021             5.4 s
-    degen      fast_hot_temp_100_sample_30030022             9.5 s
-    degen      fast_hot_temp_100_sample_30030023             6.1 s
-    degen      fast_hot_temp_100_sample_30030024             7.4 s
-    drift      fast_hot_sample_30030001                     35.1 s
-    drift      fast_hot_sample_30030002                     30.3 s
-    drift      fast_hot_sample_30030003                     30.4 s
-    drift      fast_hot_sample_30030004                     38.4 s
-    drift      fast_hot_sample_30030005                     44.8 s
-    drift      fast_hot_sample_30030006                     41.3 s
-    drift      fast_hot_sample_30030007                     34.1 s
-    drift      fast_hot_sample_30030008                     25.3 s
-    drift      fast_hot_sample_30030009                     42.7 s
-    drift      fast_hot_sample_30030010                     39.3 s
-    drift      fast_hot_sample_30030011                     34.0 s
-    drift      fast_hot_sample_30030012                     37.1 s
-    drift      fast_hot_sample_30030013                     42.1 s
-    drift      fast_hot_sample_30030014                     38.1 s
-    drift      fast_hot_sample_30030015                     40.9 s
-    drift      fast_hot_sample_30030016                     33.3 s
-    drift      fast_hot_sample_30030017                     37.2 s
-    drift      fast_hot_sample_30030018                     30.8 s
-    drift      fast_hot_sample_30030019                     30.8 s
-    drift      fast_hot_sample_30030020                     45.2 s
-    drift      fast_hot_sample_30030021                     40.1 s
-    drift      fast_hot_sample_30030022                     38.2 s
-    drift      fast_hot_sample_30030023                     38.8 s
-    drift      fast_hot_sample_30030024                     36.2 s
-    trim       fast_hot_sample_30030001                     36.7 s
-    trim       fast_hot_sample_30030002                     32.6 s
-    trim       fast_hot_sample_30030003                     26.5 s
-    trim       fast_hot_sample_30030004                     30.6 s
-    trim       fast_hot_sample_30030005                     27.6 s
-    trim       fast_hot_sample_30030006                     34.7 s
-    trim       fast_hot_sample_30030007                     30.2 s
-    trim       fast_hot_sample_30030008                     29.2 s
-    trim       fast_hot_sample_30030009                     38.5 s
-    trim       fast_hot_sample_30030010                     31.1 s
-    trim       fast_hot_sample_30030011                     32.2 s
-    trim       fast_hot_sample_30030012                     26.6 s
-    trim       fast_hot_sample_30030013                     28.0 s
-    trim       fast_hot_sample_30030014                     39.7 s
-    trim       fast_hot_sample_30030015                     30.6 s
-    trim       fast_hot_sample_30030016                     35.5 s
-    trim       fast_hot_sample_30030017                     32.1 s
-    trim       fast_hot_sample_30030018                     40.6 s
-    trim       fast_hot_sample_30030019                     34.3 s
-    trim       fast_hot_sample_30030020                     36.9 s
-    trim       fast_hot_sample_30030021                     24.6 s
-    trim       fast_hot_sample_30030022                     28.1 s
-    trim       fast_hot_sample_30030023                     37.2 s
-    trim       fast_hot_sample_30030024                     32.4 s
+    degen      fast_hot_temp_100_sample_30030018             7.1 s
+    degen      fast_hot_temp_100_sample_30030019             7.2 s
+    degen      fast_hot_temp_100_sample_30030020             9.4 s
+    degen      fast_hot_temp_100_sample_30030021             9.2 s
+    degen      fast_hot_temp_100_sample_30030022             8.4 s
+    degen      fast_hot_temp_100_sample_30030023             6.4 s
+    degen      fast_hot_temp_100_sample_30030024             8.7 s
+    drift      fast_hot_sample_30030001                     37.8 s
+    drift      fast_hot_sample_30030002                     50.4 s
+    drift      fast_hot_sample_30030003                     38.2 s
+    drift      fast_hot_sample_30030004                     46.4 s
+    drift      fast_hot_sample_30030005                     39.7 s
+    drift      fast_hot_sample_30030006                     49.4 s
+    drift      fast_hot_sample_30030007                     43.9 s
+    drift      fast_hot_sample_30030008                     32.8 s
+    drift      fast_hot_sample_30030009                     42.5 s
+    drift      fast_hot_sample_30030010                     42.8 s
+    drift      fast_hot_sample_30030011                     37.6 s
+    drift      fast_hot_sample_30030012                     37.5 s
+    drift      fast_hot_sample_30030013                     38.4 s
+    drift      fast_hot_sample_30030014                     39.1 s
+    drift      fast_hot_sample_30030015                     39.1 s
+    drift      fast_hot_sample_30030016                     33.2 s
+    drift      fast_hot_sample_30030017                     35.4 s
+    drift      fast_hot_sample_30030018                     31.0 s
+    drift      fast_hot_sample_30030019                     33.4 s
+    drift      fast_hot_sample_30030020                     47.2 s
+    drift      fast_hot_sample_30030021                     37.7 s
+    drift      fast_hot_sample_30030022                     30.8 s
+    drift      fast_hot_sample_30030023                     37.8 s
+    drift      fast_hot_sample_30030024                     28.1 s
+    trim       fast_hot_sample_30030001                     42.9 s
+    trim       fast_hot_sample_30030002                     39.9 s
+    trim       fast_hot_sample_30030003                     36.9 s
+    trim       fast_hot_sample_30030004                     32.8 s
+    trim       fast_hot_sample_30030005                     40.9 s
+    trim       fast_hot_sample_30030006                     40.9 s
+    trim       fast_hot_sample_30030007                     34.4 s
+    trim       fast_hot_sample_30030008                     40.7 s
+    trim       fast_hot_sample_30030009                     47.1 s
+    trim       fast_hot_sample_30030010                     40.2 s
+    trim       fast_hot_sample_30030011                     38.0 s
+    trim       fast_hot_sample_30030012                     37.6 s
+    trim       fast_hot_sample_30030013                     41.7 s
+    trim       fast_hot_sample_30030014                     45.4 s
+    trim       fast_hot_sample_30030015                     40.6 s
+    trim       fast_hot_sample_30030016                     45.1 s
+    trim       fast_hot_sample_30030017                     37.3 s
+    trim       fast_hot_sample_30030018                     31.8 s
+    trim       fast_hot_sample_30030019                     43.3 s
+    trim       fast_hot_sample_30030020                     45.8 s
+    trim       fast_hot_sample_30030021                     36.5 s
+    trim       fast_hot_sample_30030022                     42.0 s
+    trim       fast_hot_sample_30030023                     41.6 s
+    trim       fast_hot_sample_30030024                     35.3 s
 
 system_slow_cold
 ----------------
 
-Command, 363 s wall::
+Command, 361 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner slow_cold --samples 3 --seed 4001 -j 6 --out /tmp/cross2/build/crossings/system_slow_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner slow_cold --samples 3 --seed 4001 -j 6 --out /tmp/cross3/build/crossings/system_slow_cold
 
 Output::
 
     system slow_cold: offset_v=1.3926e-05, offset_mv=0.013926, code_t0=3.6275e-09, code_t1=3.6275e-09, code_t2=3.6275e-09, code_t3=3.6275e-09, code_t4=3.6275e-09, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.85996
-    system slow_cold mismatch: 1 of 3 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.0001e-06, timestep = 2.5e-21: trouble with xdut.xcore.xtrim.xq1:npn13g2_nx_vbic-instance q.xdut.xcore.xtrim.xq1.qnpn13g2, tran simulation(s) aborted and 1 more; see build/crossings/system_slow_cold/spec/system/slow_cold_sample_40010003/run.log
+    system slow_cold mismatch: offset_v=-2.0069e-05..5.2731e-05(sigma 3.98e-05), offset_mv=0.011472..0.052731(sigma 0.0218), code_t0=3.5734e-09..1.08(sigma 0.624), code_t1=1.08, code_t2=3.6382e-09..3.8163e-09(sigma 9.21e-11), code_t3=3.4806e-09..3.7179e-09(sigma 1.22e-10), code_t4=3.3381e-09..3.5258e-09(sigma 1e-10), code_t5=1.08, code=34..35(sigma 0.577), cal_cycles=51, vce_max_v=0.85885..0.86432(sigma 0.003)
     row calibration_cycles, met on the schematic: 51 cycles (at most 64) at slow_cold
-    row hbt_vce, met on the schematic: 0.859955 V (at most 1.2) at slow_cold
-    row whole_circuit_typical, not measured: 1 of 3 runs gave no value: at slow_cold sample 40010003, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.0001e-06, timestep = 2.5e-21: trouble with xdut.xcore.xtrim.xq1:npn13g2_nx_vbic-instance q.xdut.xcore.xtrim.xq1.qnpn13g2, tran simulation(s) aborted and 1 more; see build/crossings/system_slow_cold/spec/system/slow_cold_sample_40010003/run.log
+    row hbt_vce, met on the schematic: 0.859962 V (at most 1.2) at slow_cold
+    row whole_circuit_typical, met on the schematic: 0.0527312 mV (at most 0.5) at slow_cold sample 40010003; 3 values from 0.011472 to 0.052731
     row whole_circuit_corners, met on the schematic: 0.0139264 mV (at most 0.5) at slow_cold
     Not a sign-off. Schematic of sg13g2_buf_1, bias, cascode_load, cmfb, input_switch and 5 more; runs in build/crossings/system_slow_cold/spec
-    
-    (signoff sim ended with an error: child process exited abnormally)
 
 CPU time of each run::
 
-    system     slow_cold                                   334.8 s
-    system     slow_cold_sample_40010001                   353.9 s
-    system     slow_cold_sample_40010002                   333.8 s
-    system     slow_cold_sample_40010003                    98.1 s
+    system     slow_cold                                   326.3 s
+    system     slow_cold_sample_40010001                   338.4 s
+    system     slow_cold_sample_40010002                   352.5 s
+    system     slow_cold_sample_40010003                   345.5 s
 
 system_ff_hot_low
 -----------------
 
-Command, 431 s wall::
+Command, 425 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_hot_low --samples 3 --seed 4002 -j 6 --out /tmp/cross2/build/crossings/system_ff_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_hot_low --samples 3 --seed 4002 -j 6 --out /tmp/cross3/build/crossings/system_ff_hot_low
 
 Output::
 
-    system ff_hot_low: offset_v=2.1861e-05, offset_mv=0.021861, code_t0=7.9912e-06, code_t1=7.9912e-06, code_t2=7.9912e-06, code_t3=7.9912e-06, code_t4=7.9912e-06, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.74626
+    system ff_hot_low: offset_v=2.1861e-05, offset_mv=0.021861, code_t0=7.9912e-06, code_t1=7.9912e-06, code_t2=7.9912e-06, code_t3=7.9912e-06, code_t4=7.9912e-06, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.74627
     system ff_hot_low mismatch: offset_v=-0.00017094..0.00012263(sigma 0.000157), offset_mv=0.12021..0.17094(sigma 0.0286), code_t0=8.4347e-06..1.08(sigma 0.624), code_t1=7.6053e-06..1.08(sigma 0.624), code_t2=7.9378e-06..1.08(sigma 0.624), code_t3=8.2779e-06..1.08(sigma 0.624), code_t4=7.3496e-06..1.08(sigma 0.624), code_t5=7.1545e-06..1.08(sigma 0.624), code=29..34(sigma 2.65), cal_cycles=51, vce_max_v=0.74825..0.75121(sigma 0.00151)
     row calibration_cycles, met on the schematic: 51 cycles (at most 64) at ff_hot_low
-    row hbt_vce, met on the schematic: 0.746263 V (at most 1.2) at ff_hot_low
+    row hbt_vce, met on the schematic: 0.746271 V (at most 1.2) at ff_hot_low
     row whole_circuit_typical, met on the schematic: 0.170942 mV (at most 0.5) at ff_hot_low sample 40020001; 3 values from 0.12021 to 0.17094
     row whole_circuit_corners, met on the schematic: 0.0218607 mV (at most 0.5) at ff_hot_low
     Not a sign-off. Schematic of sg13g2_buf_1, bias, cascode_load, cmfb, input_switch and 5 more; runs in build/crossings/system_ff_hot_low/spec
 
 CPU time of each run::
 
-    system     ff_hot_low                                  396.9 s
-    system     ff_hot_low_sample_40020001                  402.0 s
-    system     ff_hot_low_sample_40020002                  392.9 s
-    system     ff_hot_low_sample_40020003                  422.1 s
+    system     ff_hot_low                                  389.4 s
+    system     ff_hot_low_sample_40020001                  357.1 s
+    system     ff_hot_low_sample_40020002                  408.6 s
+    system     ff_hot_low_sample_40020003                  415.6 s
 
 system_ss_hot_low
 -----------------
 
-Command, 439 s wall::
+Command, 418 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_hot_low --samples 3 --seed 4003 -j 6 --out /tmp/cross2/build/crossings/system_ss_hot_low
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_hot_low --samples 3 --seed 4003 -j 6 --out /tmp/cross3/build/crossings/system_ss_hot_low
 
 Output::
 
-    system ss_hot_low: offset_v=1.3304e-05, offset_mv=0.013304, code_t0=1.9326e-07, code_t1=1.9326e-07, code_t2=1.9326e-07, code_t3=1.9326e-07, code_t4=1.9326e-07, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.76638
-    system ss_hot_low mismatch: offset_v=-0.0001..0.00015375(sigma 0.000135), offset_mv=0.054342..0.15375(sigma 0.0498), code_t0=1.8662e-07..1.08(sigma 0.624), code_t1=1.84e-07..2.0504e-07(sigma 1.19e-08), code_t2=1.9923e-07..1.08(sigma 0.624), code_t3=1.8944e-07..1.08(sigma 0.624), code_t4=1.551e-07..1.08(sigma 0.624), code_t5=1.8242e-07..1.08(sigma 0.624), code=28..37(sigma 4.51), cal_cycles=51, vce_max_v=0.76958..0.77562(sigma 0.00305)
+    system ss_hot_low: offset_v=1.3304e-05, offset_mv=0.013304, code_t0=1.9326e-07, code_t1=1.9326e-07, code_t2=1.9326e-07, code_t3=1.9326e-07, code_t4=1.9326e-07, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.76637
+    system ss_hot_low mismatch: offset_v=-0.0001..0.00015375(sigma 0.000135), offset_mv=0.054342..0.15375(sigma 0.0498), code_t0=1.8662e-07..1.08(sigma 0.624), code_t1=1.84e-07..2.0504e-07(sigma 1.19e-08), code_t2=1.9923e-07..1.08(sigma 0.624), code_t3=1.8944e-07..1.08(sigma 0.624), code_t4=1.551e-07..1.08(sigma 0.624), code_t5=1.8242e-07..1.08(sigma 0.624), code=28..37(sigma 4.51), cal_cycles=51, vce_max_v=0.76957..0.77562(sigma 0.00305)
     row calibration_cycles, met on the schematic: 51 cycles (at most 64) at ss_hot_low
-    row hbt_vce, met on the schematic: 0.766375 V (at most 1.2) at ss_hot_low
+    row hbt_vce, met on the schematic: 0.766369 V (at most 1.2) at ss_hot_low
     row whole_circuit_typical, met on the schematic: 0.153746 mV (at most 0.5) at ss_hot_low sample 40030001; 3 values from 0.054342 to 0.15375
     row whole_circuit_corners, met on the schematic: 0.0133044 mV (at most 0.5) at ss_hot_low
     Not a sign-off. Schematic of sg13g2_buf_1, bias, cascode_load, cmfb, input_switch and 5 more; runs in build/crossings/system_ss_hot_low/spec
 
 CPU time of each run::
 
-    system     ss_hot_low                                  429.6 s
-    system     ss_hot_low_sample_40030001                  400.4 s
-    system     ss_hot_low_sample_40030002                  408.4 s
-    system     ss_hot_low_sample_40030003                  392.2 s
+    system     ss_hot_low                                  409.6 s
+    system     ss_hot_low_sample_40030001                  383.4 s
+    system     ss_hot_low_sample_40030002                  406.6 s
+    system     ss_hot_low_sample_40030003                  358.2 s
 
 system_ss_fast_passives_cold
 ----------------------------
 
-Command, 467 s wall::
+Command, 431 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_fast_passives_cold --samples 3 --seed 4004 -j 6 --out /tmp/cross2/build/crossings/system_ss_fast_passives_cold
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ss_fast_passives_cold --samples 3 --seed 4004 -j 6 --out /tmp/cross3/build/crossings/system_ss_fast_passives_cold
 
 Output::
 
-    system ss_fast_passives_cold: offset_v=1.8287e-05, offset_mv=0.018287, code_t0=3.6277e-09, code_t1=3.6277e-09, code_t2=3.6277e-09, code_t3=3.6277e-09, code_t4=3.6277e-09, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.84531
-    system ss_fast_passives_cold mismatch: offset_v=-9.9619e-05..9.4552e-05(sigma 9.85e-05), offset_mv=0.026412..0.099619(sigma 0.0409), code_t0=3.5035e-09..1.08(sigma 0.624), code_t1=3.5999e-09..1.08(sigma 0.624), code_t2=3.84e-09..1.08(sigma 0.624), code_t3=3.4971e-09..1.08(sigma 0.624), code_t4=3.692e-09..1.08(sigma 0.624), code_t5=3.6425e-09..1.08(sigma 0.624), code=28..33(sigma 2.52), cal_cycles=51, vce_max_v=0.84571..0.84788(sigma 0.00109)
+    system ss_fast_passives_cold: offset_v=1.8287e-05, offset_mv=0.018287, code_t0=3.6277e-09, code_t1=3.6277e-09, code_t2=3.6277e-09, code_t3=3.6277e-09, code_t4=3.6277e-09, code_t5=1.08, code=32, cal_cycles=51, vce_max_v=0.8453
+    system ss_fast_passives_cold mismatch: offset_v=-9.9619e-05..9.4552e-05(sigma 9.85e-05), offset_mv=0.026412..0.099619(sigma 0.0409), code_t0=3.5035e-09..1.08(sigma 0.624), code_t1=3.5999e-09..1.08(sigma 0.624), code_t2=3.84e-09..1.08(sigma 0.624), code_t3=3.4971e-09..1.08(sigma 0.624), code_t4=3.692e-09..1.08(sigma 0.624), code_t5=3.6425e-09..1.08(sigma 0.624), code=28..33(sigma 2.52), cal_cycles=51, vce_max_v=0.84575..0.84787(sigma 0.00107)
     row calibration_cycles, met on the schematic: 51 cycles (at most 64) at ss_fast_passives_cold
-    row hbt_vce, met on the schematic: 0.845311 V (at most 1.2) at ss_fast_passives_cold
+    row hbt_vce, met on the schematic: 0.845297 V (at most 1.2) at ss_fast_passives_cold
     row whole_circuit_typical, met on the schematic: 0.0996193 mV (at most 0.5) at ss_fast_passives_cold sample 40040001; 3 values from 0.026412 to 0.099619
     row whole_circuit_corners, met on the schematic: 0.0182873 mV (at most 0.5) at ss_fast_passives_cold
     Not a sign-off. Schematic of sg13g2_buf_1, bias, cascode_load, cmfb, input_switch and 5 more; runs in build/crossings/system_ss_fast_passives_cold/spec
 
 CPU time of each run::
 
-    system     ss_fast_passives_cold                       409.2 s
-    system     ss_fast_passives_cold_sample_40040001       457.6 s
-    system     ss_fast_passives_cold_sample_40040002       444.4 s
-    system     ss_fast_passives_cold_sample_40040003       433.4 s
+    system     ss_fast_passives_cold                       386.3 s
+    system     ss_fast_passives_cold_sample_40040001       404.5 s
+    system     ss_fast_passives_cold_sample_40040002       421.6 s
+    system     ss_fast_passives_cold_sample_40040003       418.6 s
 
 system_ff_slow_passives_hot
 ---------------------------
 
-Command, 364 s wall::
+Command, 391 s wall::
 
-    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_slow_passives_hot --samples 3 --seed 4005 -j 6 --out /tmp/cross2/build/crossings/system_ff_slow_passives_hot
+    signoff sim signoff/crossings/laktrim_crossings.toml system --corner ff_slow_passives_hot --samples 3 --seed 4005 -j 6 --out /tmp/cross3/build/crossings/system_ff_slow_passives_hot
 
 Output::
 
-    system ff_slow_passives_hot: offset_v=1.1526e-05, offset_mv=0.011526, code_t0=7.6835e-06, code_t1=7.6835e-06, code_t2=7.6835e-06, code_t3=7.6835e-06, code_t4=7.6835e-06, code_t5=1.32, code=32, cal_cycles=51, vce_max_v=0.76944
-    system ff_slow_passives_hot mismatch: offset_v=-0.00012147..9.9838e-05(sigma 0.000113), offset_mv=0.050071..0.12147(sigma 0.0366), code_t0=8.782e-06..1.32(sigma 0.762), code_t1=8.2499e-06..1.32(sigma 0.762), code_t2=8.2748e-06..1.32(sigma 0.762), code_t3=6.9357e-06..1.32(sigma 0.762), code_t4=8.3403e-06..1.32(sigma 0.762), code_t5=7.3727e-06..1.32(sigma 0.762), code=28..34(sigma 3.21), cal_cycles=51, vce_max_v=0.76733..0.76955(sigma 0.00112)
+    system ff_slow_passives_hot: offset_v=1.1526e-05, offset_mv=0.011526, code_t0=7.6835e-06, code_t1=7.6835e-06, code_t2=7.6835e-06, code_t3=7.6835e-06, code_t4=7.6835e-06, code_t5=1.32, code=32, cal_cycles=51, vce_max_v=0.76943
+    system ff_slow_passives_hot mismatch: offset_v=-0.00012147..9.9838e-05(sigma 0.000113), offset_mv=0.050071..0.12147(sigma 0.0366), code_t0=8.782e-06..1.32(sigma 0.762), code_t1=8.2499e-06..1.32(sigma 0.762), code_t2=8.2748e-06..1.32(sigma 0.762), code_t3=6.9357e-06..1.32(sigma 0.762), code_t4=8.3403e-06..1.32(sigma 0.762), code_t5=7.3727e-06..1.32(sigma 0.762), code=28..34(sigma 3.21), cal_cycles=51, vce_max_v=0.76733..0.76955(sigma 0.00113)
     row calibration_cycles, met on the schematic: 51 cycles (at most 64) at ff_slow_passives_hot
-    row hbt_vce, met on the schematic: 0.769441 V (at most 1.2) at ff_slow_passives_hot
+    row hbt_vce, met on the schematic: 0.769433 V (at most 1.2) at ff_slow_passives_hot
     row whole_circuit_typical, met on the schematic: 0.121467 mV (at most 0.5) at ff_slow_passives_hot sample 40050002; 3 values from 0.050071 to 0.12147
     row whole_circuit_corners, met on the schematic: 0.0115259 mV (at most 0.5) at ff_slow_passives_hot
     Not a sign-off. Schematic of sg13g2_buf_1, bias, cascode_load, cmfb, input_switch and 5 more; runs in build/crossings/system_ff_slow_passives_hot/spec
 
 CPU time of each run::
 
-    system     ff_slow_passives_hot                        338.2 s
-    system     ff_slow_passives_hot_sample_40050001        355.3 s
-    system     ff_slow_passives_hot_sample_40050002        349.2 s
-    system     ff_slow_passives_hot_sample_40050003        340.2 s
+    system     ff_slow_passives_hot                        364.9 s
+    system     ff_slow_passives_hot_sample_40050001        384.0 s
+    system     ff_slow_passives_hot_sample_40050002        365.9 s
+    system     ff_slow_passives_hot_sample_40050003        367.9 s

@@ -326,7 +326,10 @@ Draws outside CI's seeds that give no result
 that give no result, both with seeds other than CI's. Neither stopped in
 the record from commit 24d4751, before the emitter-base clamps, and the hot
 draw above no longer stops, so these stops move with small changes of the
-netlist. They are open in signoff/pending (void_draws).
+netlist. Both are mended, the first by the solver's path of the benches
+that step through operating points ('Operating point lost after the search
+in CI') and the second in the logic's reset ('Trim bits saturated while the
+macro was held in reset').
 
 The drift bench's search at fast_hot, sample 30030022, lost its operating
 point at its second trial code. Dynamic and true gmin stepping and source
@@ -417,7 +420,8 @@ amp_rst. The same deck with the new logic image ran through (code 35,
 0.053 mV), and so did the whole job
 (``signoff sim signoff/crossings/laktrim_crossings.toml system --corner
 slow_cold --samples 3 --seed 4001`` at commit 14fecaf, all four runs, worst
-0.053 mV). The start-up bench now powers up in that reset state with the
+0.053 mV). ``make crossings`` from the same commit (doc/crossings.rst) then
+ran every job with no void draw and every row met. The start-up bench now powers up in that reset state with the
 loop open, as the macro does, where before it closed a unity-gain loop that
 the operating conditions forbid while done is low.
 

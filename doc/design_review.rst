@@ -215,12 +215,16 @@ logic bench, which are not built yet.
        The benches that step through operating points try Newton first
        after their first point (commit 680a93e). CI's drift_plus point at
        slow_cold then converges (CI at that commit), and so does the
-       fast_hot drift draw below in a one-off run.
+       fast_hot drift draw below in a one-off run. The last void draw, at
+       slow_cold, sat through the reset with its inputs floated down to
+       0.74 V and every trim bit saturated; the logic's reset now holds cal
+       and amp_rst high, so the inputs sit at vcm and the outputs are
+       shorted (commit 14fecaf, design notes, 'Trim bits saturated while
+       the macro was held in reset').
      - 24-sample runs of trim, drift and degen at each corner and three
        whole-circuit draws at each crossing, seeds other than CI's
-       (doc/crossings.rst, from commit eec0943); there one whole-circuit
-       draw at slow_cold gives no result and stands in signoff/pending
-       (void_draws)
+       (doc/crossings.rst, from commit 14fecaf), where every run gave its
+       figures and met its rows
    * - F5
      - Slow MOS with fast rsil at 0 C left the smallest source 0.513 V.
      - minor
