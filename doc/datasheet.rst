@@ -180,7 +180,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
 
 .. results begin
 
-.. list-table:: Results of commit 496d17a, CI from a clean clone
+.. list-table:: Results of commit f99a4e9, CI from a clean clone
    :header-rows: 1
 
    * - row
@@ -305,10 +305,10 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - startup
      - at most 3 us
-     - 1.47
-     - 1.94
-     - 1.03
-     - 1.19
+     - 1.45
+     - 1.91
+     - 1.02
+     - 1.17
      - extracted
      - met
    * - model_ugb_agreement
@@ -337,7 +337,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - flow_setup_slack
      - at least 0 ns
-     - 79.20
+     - 79.19
      - 
      - 
      - 
@@ -345,7 +345,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - flow_hold_slack
      - at least 0 ns
-     - 0.118
+     - 0.123
      - 
      - 
      - 
@@ -402,8 +402,8 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
    * - startup_low_supply_hot
      - at most 3 us
      - 
-     - 1.65
-     - 1.03
+     - 1.63
+     - 1.02
      - 
      - extracted
      - met
@@ -492,7 +492,7 @@ never reads the figures that it is compared on.
 
 .. model begin
 
-.. list-table:: Model against transistors, commit 496d17a, CI from a clean clone
+.. list-table:: Model against transistors, commit f99a4e9, CI from a clean clone
    :header-rows: 1
 
    * - corner

@@ -63,7 +63,7 @@ flow_route_violations are the project's own.
 
 <!-- results begin -->
 
-Results of commit 496d17a, CI from a clean clone. Each cell is the worst value at that corner.
+Results of commit f99a4e9, CI from a clean clone. Each cell is the worst value at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | ss_fast_passives_cold | source | status |
 |---|---|---|---|---|---|---|---|
@@ -81,19 +81,19 @@ Results of commit 496d17a, CI from a clean clone. Each cell is the worst value a
 | hbt_vce | at most 1.2 V | 0.821 | 0.86 | 0.743 | 0.845 | extracted | met |
 | whole_circuit_typical | at most 0.5 mV | 0.102 |  |  |  | extracted | met |
 | whole_circuit_corners | at most 0.5 mV | 0.0154 | 0.0139 | 0.0207 | 0.0183 | extracted | met |
-| startup | at most 3 us | 1.47 | 1.94 | 1.03 | 1.19 | extracted | met |
+| startup | at most 3 us | 1.45 | 1.91 | 1.02 | 1.17 | extracted | met |
 | model_ugb_agreement | at most 10 % | 1.92 | 2.21 | 1.3 | 2.51 | model and extracted | met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL | met |
-| flow_setup_slack | at least 0 ns | 79.20 |  |  |  | routed logic | met |
-| flow_hold_slack | at least 0 ns | 0.118 |  |  |  | routed logic | met |
+| flow_setup_slack | at least 0 ns | 79.19 |  |  |  | routed logic | met |
+| flow_hold_slack | at least 0 ns | 0.123 |  |  |  | routed logic | met |
 | flow_route_violations | at most 0 | 0 |  |  |  | routed logic | met |
 | degeneration | at least 0.5 V | 0.596 | 0.61 | 0.578 |  | extracted | met |
 | drift_plus_cold | at most 4 uV/C | 0.413 | 0.35 | 0.612 |  | extracted | met |
 | drift_plus_hot | at most 4 uV/C | 0.53 | 0.501 | 0.698 |  | extracted | met |
 | drift_minus_cold | at most 4 uV/C | 0.924 | 0.861 | 1.12 |  | extracted | met |
 | drift_minus_hot | at most 4 uV/C | 1.05 | 1.02 | 1.21 |  | extracted | met |
-| startup_low_supply_hot | at most 3 us |  | 1.65 | 1.03 |  | extracted | met |
+| startup_low_supply_hot | at most 3 us |  | 1.63 | 1.02 |  | extracted | met |
 | degeneration_crossing | at least 0.55 V |  |  |  | 0.572 | extracted | met |
 | mirror_margin | at least 0.3 V | 0.48 | 0.395 | 0.564 |  | extracted | met |
 | trim_span | at least 8 mV | 8.41 | 8.5 | 8.31 |  | extracted | met |
@@ -104,11 +104,10 @@ Results of commit 496d17a, CI from a clean clone. Each cell is the worst value a
 
 <!-- results end -->
 
-That run (`.ci/run` from a clean clone with an empty HOME, 17 minutes on 8
+That run (`.ci/run` from a clean clone with an empty HOME, 24 minutes on 8
 cores) ended SIGNOFF PASS on all three configurations, with 6276 tests of
-the project's own code passed and every planted fault caught. signoff/pending
-still lists one open item of the project's own, void_draws: two mismatch
-draws outside CI's seeds that gave no result in the crossing runs.
+the project's own code passed and every planted fault caught, and
+signoff/pending empty.
 
 ## Ports
 
@@ -179,7 +178,7 @@ extracting the drawn blocks; one ngspice thread a run):
 | cmfb | laktrim | 9.6 | .ac of the common-mode loop broken at the CMFB output |
 | noise | laktrim | 9.5 | .noise at 1 MHz |
 | power | laktrim | 13.7 | 3 us transient in the held state |
-| startup | laktrim | 67.3 | supply ramp and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
+| startup | laktrim | 122.8 | supply ramp in reset and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
 | trim | laktrim | 23.1 | search on the transistors with ideal decisions, closed-loop offset |
 | drift | laktrim | 24.1 | search at 27 C, offset at 0 and 100 C with the code held |
 | drift_plus, drift_minus | laktrim | 33.8, 33.5 | the same with the pair unbalanced by eight unit areas either way |
@@ -194,9 +193,10 @@ extracting the drawn blocks; one ngspice thread a run):
 | reset | laktrim | 1 | Icarus reset test of laktrim_cal |
 | flow | laktrim | 129 | stock OpenROAD flow of laktrim_cal, slow and fast corners |
 
-The model, logic, reset and flow figures are the user and system time of
-single runs at commits 1ed3be4, 7c003f3 and 5388246, not of the timing
-command above.
+The startup figure is of the timing command above at commit f99a4e9, after
+the bench moved to the reset state. The model, logic, reset and flow
+figures are the user and system time of single runs at commits 1ed3be4,
+7c003f3 and 5388246, not of the timing command above.
 
 ## Layout of the project
 
