@@ -102,7 +102,8 @@ yet, the item stands in signoff/pending.
    * - R14
      - cal and amp_rst may power up high while vddd is absent.
      - minor
-     - Each level_up is skewed by gate capacitors to power up low.
+     - Each level_up is skewed by gate capacitors to power up low. Once
+       vddd is up the logic's reset holds both high on purpose (F4).
      - level_up block bench, power-up cases
    * - R15
      - With the loop closed during the search, the input switches hold the
