@@ -416,14 +416,15 @@ allowed: the switches only short the inputs to vcm and the outputs
 together. Through the reset the inputs sit at vcm, e1 at 1.246 V and bit 1
 at 0.52 V collector to emitter, and the outputs are shorted. The search and
 its cycle count are unchanged, since edge 3 already raised cal and
-amp_rst. The same deck with the new logic image ran through (code 35,
-0.053 mV), and so did the whole job
-(``signoff sim signoff/crossings/laktrim_crossings.toml system --corner
-slow_cold --samples 3 --seed 4001`` at commit 14fecaf, all four runs, worst
-0.053 mV). ``make crossings`` from the same commit (doc/crossings.rst) then
-ran every job with no void draw and every row met. The start-up bench now powers up in that reset state with the
-loop open, as the macro does, where before it closed a unity-gain loop that
-the operating conditions forbid while done is low.
+amp_rst. A copy of the failing deck whose logic image held only cal high
+in reset ran through (code 35, 0.053 mV). With both held high the whole job
+ran too (``signoff sim signoff/crossings/laktrim_crossings.toml system
+--corner slow_cold --samples 3 --seed 4001`` at commit 14fecaf, all four
+runs, worst 0.053 mV), and ``make crossings`` from the same commit
+(doc/crossings.rst) ran every job with no void draw and every row met. The
+start-up bench now powers up in that reset state with the loop open, as
+the macro does, where before it closed a unity-gain loop that the operating
+conditions forbid while done is low.
 
 In the simulations the Icarus image takes its reset state at the first
 clock edge (2 us), because an rst_n that is low from time zero gives it no
