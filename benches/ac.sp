@@ -29,8 +29,8 @@ xdut vdd vddd 0 inp inn outp outn vcm iref
 * DC feedback through the inductors, signal through the capacitors. The
 * input common mode sits vicm above the output's, 0 unless a run sets it.
 .param vicm=0
-vicp fp fpv {vicm}
-vicn fn fnv {vicm}
+vicp fp fpv {-vicm}
+vicn fn fnv {-vicm}
 lfp outn fp 1e9
 lfn outp fn 1e9
 rsp fpv inp 1k

@@ -16,5 +16,18 @@ echo "untrimmed_mv = $&untrimmed_mv"
 op
 let offset_mv = abs(1000*(v(inp)-v(inn)))
 echo "offset_mv = $&offset_mv"
+
+* input bias current through vicp and vicn, positive into the pin
+let input_current_p_ua = 1e6 * i(vicp)
+let input_current_n_ua = 1e6 * i(vicn)
+let pins = vector(2)
+let pins[0] = abs(input_current_p_ua)
+let pins[1] = abs(input_current_n_ua)
+let input_current_ua = vecmax(pins)
+let input_offset_current_na = 1e3 * (input_current_p_ua - input_current_n_ua)
+echo "input_current_ua = $&input_current_ua"
+echo "input_current_p_ua = $&input_current_p_ua"
+echo "input_current_n_ua = $&input_current_n_ua"
+echo "input_offset_current_na = $&input_offset_current_na"
 .endc
 .end

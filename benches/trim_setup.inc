@@ -44,7 +44,7 @@ xdut vdd vddd vss inp inn outp outn vcm iref
 .param vicm=0
 rfp outn fbp 1e12
 rfn outp fbn 1e12
-vicp fbp inp {vicm}
-vicn fbn inn {vicm}
+vicp fbp inp {-vicm}
+vicn fbn inn {-vicm}
 cloadp outp 0 2p
 cloadn outn 0 2p
