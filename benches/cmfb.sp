@@ -16,6 +16,7 @@ xpair c1 c2 inp inn e1 e2 ce 0 input_pair
 xtrim e1 e2 vb vsw vbw wc 0 0 vsw 0 vsw 0 vsw 0 vsw 0 vsw vsw 0 vsw 0 trim_array
 xload vdd 0 outp outn c1 c2 vgnc vbpc vcmfb_load iref cascode_load
 xcmfb vdd 0 outp outn vcm vcmfb_drive vbpc nct cmfb
+xneut outp outn inp inn neutralise
 xinsw vdd 0 inp inn vcm 0 vdd input_switch
 xreset vdd 0 outp outn 0 vdd output_reset
 

@@ -132,7 +132,7 @@ C {sg13g2_pr/rppd.sym} 600 1250 0 0 {name=RT w=0.5e-6 l=67.8e-6 model=rppd body=
 C {devices/lab_pin.sym} 600 1220 0 1 {name=l113 lab=lsh}
 C {devices/lab_pin.sym} 600 1280 0 1 {name=l114 lab=lsj}
 T {35 kohm at 10 uA: 0.35 V of pair VCE} 560 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MRB l=0.45u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MRB l=0.45u w=11.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 1 {name=l115 lab=vgnc}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l116 lab=vgnc}
 C {devices/lab_pin.sym} 920 1280 0 1 {name=l117 lab=lsh}
@@ -153,3 +153,7 @@ C {devices/lab_pin.sym} 1780 500 0 0 {name=l106 lab=pw}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l107 lab=vsw}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l108 lab=vdd}
 T {x2: switch rail branch, 4 x I0, its own return through the array's replica} 1760 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CB1 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 970 0 1 {name=lcb1 lab=vgnc}
+C {devices/lab_pin.sym} 1600 1030 0 1 {name=lcb2 lab=vss}
+T {1 pF bypass: a 0.5 V output step kicked the cascode gates, whose 30 ns recovery spoiled the settling} 1560 1045 0 0 0.2 0.2 {}

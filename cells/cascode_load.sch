@@ -39,13 +39,13 @@ C {devices/lab_pin.sym} 480 250 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l16 lab=vdd}
 T {same as MPC1} 460 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MNC1 l=0.45u w=55u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MNC1 l=0.45u w=220u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l17 lab=outn}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l18 lab=vgnc}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l19 lab=c1}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l20 lab=vss}
-T {wide for a low Vdsat: 0.4 V from c1 to the output at slow_cold} -40 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 500 0 0 {name=MNC2 l=0.45u w=55u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide: at the low end of the swing, hot, it runs in triode and the pair alone sets the output resistance} -40 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 500 0 0 {name=MNC2 l=0.45u w=220u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 470 0 1 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l22 lab=vgnc}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l23 lab=c2}
@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 480 750 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l32 lab=vss}
 T {same as MK1} 460 795 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC1 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC1 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l34 lab=vss}
-T {6 pF: with 2 pF of load the UGB is near 140 MHz and the cascode poles stay far out} 960 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=CC2 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+T {1 pF: each pF on the output costs 1 fF of base-current charge in a switched-capacitor stage; UGB near 300 MHz} 960 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 250 0 0 {name=CC2 model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 220 0 1 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 1000 280 0 1 {name=l36 lab=vss}
 T {same as CC1} 960 295 0 0 0.2 0.2 {}

@@ -334,11 +334,11 @@ C {devices/lab_pin.sym} 1820 520 0 1 {name=l261 lab=c2}
 C {devices/lab_pin.sym} 1780 550 0 0 {name=l262 lab=b2}
 C {devices/lab_pin.sym} 1820 580 0 1 {name=l263 lab=e2}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=RB1 w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=RB1 w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 570 0 1 {name=l265 lab=inp}
 C {devices/lab_pin.sym} -300 630 0 1 {name=l266 lab=b1}
-T {449 ohm typical, 407 at fast rppd: (3.6 V - 0.85 V) / 2 R = 3.4 mA at full overload; adds 2.7 nV/rtHz a side to the input noise} -340 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 750 0 0 {name=RB2 w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {225 ohm typical: with the pair's input capacitance it set the second pole at 450 ohm; (3.6 V - 0.85 V) / 2 R = 6.1 mA at full overload} -340 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 750 0 0 {name=RB2 w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 720 0 1 {name=l267 lab=inn}
 C {devices/lab_pin.sym} -300 780 0 1 {name=l268 lab=b2}
 T {same geometry as RB1, so base current causes no offset} -340 795 0 0 0.2 0.2 {}
@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l269 lab=b1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l270 lab=b1}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l271 lab=b2}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l272 lab=vss}
-T {clamp b1 above b2: four Nx=1 units share up to 3.4 mA, 0.85 mA each} 1960 45 0 0 0.2 0.2 {}
+T {clamp b1 above b2: four Nx=1 units share up to 6.1 mA, 1.5 mA each} 1960 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 200 0 0 {name=QN0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l273 lab=b2}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l274 lab=b2}
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 2140 -30 0 1 {name=l277 lab=b1}
 C {devices/lab_pin.sym} 2100 0 0 0 {name=l278 lab=b1}
 C {devices/lab_pin.sym} 2140 30 0 1 {name=l279 lab=b2}
 C {devices/lab_pin.sym} 2140 0 0 1 {name=l280 lab=vss}
-T {clamp b1 above b2: four Nx=1 units share up to 3.4 mA, 0.85 mA each} 2080 45 0 0 0.2 0.2 {}
+T {clamp b1 above b2: four Nx=1 units share up to 6.1 mA, 1.5 mA each} 2080 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2120 200 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2140 170 0 1 {name=l281 lab=b2}
 C {devices/lab_pin.sym} 2100 200 0 0 {name=l282 lab=b2}
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 2260 -30 0 1 {name=l285 lab=b1}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l286 lab=b1}
 C {devices/lab_pin.sym} 2260 30 0 1 {name=l287 lab=b2}
 C {devices/lab_pin.sym} 2260 0 0 1 {name=l288 lab=vss}
-T {clamp b1 above b2: four Nx=1 units share up to 3.4 mA, 0.85 mA each} 2200 45 0 0 0.2 0.2 {}
+T {clamp b1 above b2: four Nx=1 units share up to 6.1 mA, 1.5 mA each} 2200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2240 200 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l289 lab=b2}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l290 lab=b2}
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 2380 -30 0 1 {name=l293 lab=b1}
 C {devices/lab_pin.sym} 2340 0 0 0 {name=l294 lab=b1}
 C {devices/lab_pin.sym} 2380 30 0 1 {name=l295 lab=b2}
 C {devices/lab_pin.sym} 2380 0 0 1 {name=l296 lab=vss}
-T {clamp b1 above b2: four Nx=1 units share up to 3.4 mA, 0.85 mA each} 2320 45 0 0 0.2 0.2 {}
+T {clamp b1 above b2: four Nx=1 units share up to 6.1 mA, 1.5 mA each} 2320 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2360 200 0 0 {name=QN3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2380 170 0 1 {name=l297 lab=b2}
 C {devices/lab_pin.sym} 2340 200 0 0 {name=l298 lab=b2}

@@ -28,10 +28,10 @@ for {set unit 0} {$unit < $units} {incr unit} {
 # differential overload would put about 2.9 V of reverse bias on the off
 # side's emitter-base junction; series base resistors limit the current and
 # anti-parallel diodes hold the two bases within one diode drop
-schematic::rppd RB1 -300 600 {inp b1} 2e-6 3.2e-6 vss "449 ohm typical, 407 at fast rppd: (3.6 V - 0.85 V) / 2 R = 3.4 mA at full overload; adds 2.7 nV/rtHz a side to the input noise"
-schematic::rppd RB2 -300 750 {inn b2} 2e-6 3.2e-6 vss "same geometry as RB1, so base current causes no offset"
+schematic::rppd RB1 -300 600 {inp b1} 4e-6 3.2e-6 vss "225 ohm typical: with the pair's input capacitance it set the second pole at 450 ohm; (3.6 V - 0.85 V) / 2 R = 6.1 mA at full overload"
+schematic::rppd RB2 -300 750 {inn b2} 4e-6 3.2e-6 vss "same geometry as RB1, so base current causes no offset"
 for {set unit 0} {$unit < 4} {incr unit} {
-    schematic::npn QP$unit [expr {2000 + 120 * $unit}] 0 {b1 b1 b2 vss} "clamp b1 above b2: four Nx=1 units share up to 3.4 mA, 0.85 mA each"
+    schematic::npn QP$unit [expr {2000 + 120 * $unit}] 0 {b1 b1 b2 vss} "clamp b1 above b2: four Nx=1 units share up to 6.1 mA, 1.5 mA each"
     schematic::npn QN$unit [expr {2000 + 120 * $unit}] 200 {b2 b2 b1 vss} "clamp b2 above b1, same four units"
 }
 

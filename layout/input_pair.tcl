@@ -9,11 +9,11 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 # resistors from the kit's generator, with bar contacts off (CntB.h1)
 set rsil [magic::gencell_makecell sg13g2::rsil w 4 l 10.45 bar 0 guard 0]
-set rppd [magic::gencell_makecell sg13g2::rppd w 2 l 3.2 bar 0 guard 0]
+set rppd [magic::gencell_makecell sg13g2::rppd w 4 l 3.2 bar 0 guard 0]
 
 # the generator leaves EXTBlock off rppd, so it is added over the pSD
 load $rppd
-property MASKHINTS_EXTBLOCK "-1.18um -2.21um 1.18um 2.21um"
+property MASKHINTS_EXTBLOCK "-2.18um -2.21um 2.18um 2.21um"
 
 cellname create input_pair
 load input_pair
