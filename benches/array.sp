@@ -12,7 +12,7 @@ vce ce 0 1.3
 ve1 e1 0 1.3
 ve2 e2 0 1.3
 
-xbias vdd 0 iref ce vgnc vbpc vsw nct vb vbw wc bias
+xbias vdd 0 iref ce vgnc vbpc vsw nct vb vbw wc vdd bias
 
 * code 32 with the half step on e1: t5, t0b to t4b and h on the switch rail,
 * t0 to t4, t5b and hb at vss

@@ -11,12 +11,13 @@ rcm vcm_src vcm 100
 iref 0 iref 20u
 
 * amplifier at mid-scale code, switches open
-xbias vdd 0 iref ce vgnc vbpc vsw nct vb vbw wc bias
+xbias vdd 0 iref ce vgnc vbpc vsw nct vb vbw wc ibc bias
 xpair c1 c2 inp inn e1 e2 ce 0 input_pair
 xtrim e1 e2 vb vsw vbw wc 0 0 vsw 0 vsw 0 vsw 0 vsw 0 vsw vsw 0 vsw 0 trim_array
 xload vdd 0 outp outn c1 c2 vgnc vbpc vcmfb_load iref cascode_load
 xcmfb vdd 0 outp outn vcm vcmfb_drive vbpc nct cmfb
-xneut outp outn inp inn neutralise
+xneut outp outn inp inn c1 c2 neutralise
+xbc vdd 0 ibc inp inn base_cancel
 xinsw vdd 0 inp inn vcm 0 vdd input_switch
 xreset vdd 0 outp outn 0 vdd output_reset
 
@@ -40,6 +41,9 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
+* Newton first, gmin stepping only if it fails: gmin stepping alone loses
+* this operating point at a few supplies near 3.3 V
+option noopiter=0
 op
 ac dec 40 1e3 1e10
 let tv = -v(vcmfb_drive)/v(vcmfb_load)

@@ -8,6 +8,7 @@ laktrim drawn input pair, VCE of every pair HBT under full-range input steps
 .include $ROOT/build/netlist/cascode_load.spice
 .include $ROOT/build/netlist/cmfb.spice
 .include $ROOT/build/netlist/neutralise.spice
+.include $ROOT/build/netlist/base_cancel.spice
 .include $ROOT/build/netlist/input_switch.spice
 .include $ROOT/build/netlist/output_reset.spice
 .include $ROOT/build/netlist/strongarm.spice

@@ -16,6 +16,7 @@ C {devices/opin.sym} -400 -40 0 0 {name=p8 lab=nct}
 C {devices/iopin.sym} -400 -10 0 0 {name=p9 lab=vb}
 C {devices/iopin.sym} -400 20 0 0 {name=p10 lab=vbw}
 C {devices/iopin.sym} -400 50 0 0 {name=p11 lab=wc}
+C {devices/opin.sym} -400 80 0 0 {name=p12 lab=ibc}
 T {NMOS reference and sinks} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
@@ -157,3 +158,9 @@ C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CB1 model=cap_cmim w=25.77e-6 l=2
 C {devices/lab_pin.sym} 1600 970 0 1 {name=lcb1 lab=vgnc}
 C {devices/lab_pin.sym} 1600 1030 0 1 {name=lcb2 lab=vss}
 T {1 pF bypass: a 0.5 V output step kicked the cascode gates, whose 30 ns recovery spoiled the settling} 1560 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 500 0 0 {name=MPIB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 2080 500 0 0 {name=l131 lab=pw}
+C {devices/lab_pin.sym} 2120 530 0 1 {name=l132 lab=ibc}
+C {devices/lab_pin.sym} 2120 500 0 1 {name=l133 lab=vdd}
+T {x0.5: one MPM finger, I0, for the base current replica} 2060 545 0 0 0.2 0.2 {}
