@@ -37,11 +37,15 @@ while code < 64
   let code = code + 1
 end
 
+* span as the reach from the mid-scale code, where the search starts, so
+* that a mismatch sample's own offset does not count against the array
 let step = offset[1,63] - offset[0,62]
 let mean = (offset[63] - offset[0]) / 63
 let along = step * mean / abs(mean)
-let span_low_mv = abs(offset[0])
-let span_high_mv = abs(offset[63])
+let span_low_mv = abs(offset[0] - offset[32])
+let span_high_mv = abs(offset[63] - offset[32])
+let end_low_mv = abs(offset[0])
+let end_high_mv = abs(offset[63])
 let ends = vector(2)
 let ends[0] = span_low_mv
 let ends[1] = span_high_mv
@@ -55,6 +59,8 @@ echo "span_mv = $&span_mv"
 echo "step_mean_mv = $&step_mean_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
+echo "end_low_mv = $&end_low_mv"
+echo "end_high_mv = $&end_high_mv"
 
 * the curve for the datasheet, offset against code
 let curve = offset
@@ -70,13 +76,17 @@ setplot $transient
 * is PTAT by design
 foreach celsius 0 100
   option temp = $celsius
+  alter vcode dc = 32
+  op
+  let middle = 1e3 * (v(inp) - v(inn))
+  set middle = "$&middle"
   alter vcode dc = 0
   op
-  let low = abs(1e3 * (v(inp) - v(inn)))
+  let low = abs(1e3 * (v(inp) - v(inn)) - $middle)
   set low = "$&low"
   alter vcode dc = 63
   op
-  let high = abs(1e3 * (v(inp) - v(inn)))
+  let high = abs(1e3 * (v(inp) - v(inn)) - $middle)
   set high = "$&high"
   echo "span_low_mv_$celsius = $low"
   echo "span_high_mv_$celsius = $high"

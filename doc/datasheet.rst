@@ -34,6 +34,9 @@ Block diagram
       +---------------------------------------+
 
   input_switch: shorts inp and inn to vcm while cal is high
+  neutralise: 12 fF from each output to its own side's input, 60 fF from
+              each input to the opposite pair collector
+  base_cancel: a replica unit's base current, x40, split to inp and inn
   outp, outn -> strongarm -> level_down -> laktrim_cal (vddd)
   laktrim_cal -> level_up -> cal, amp_rst, strobe, code, half step
 
@@ -62,10 +65,11 @@ Ports
    * - inp, inn
      - input
      - vcm +/- 0.1 V in operation, vss to vdd without harm
-     - amplifier inputs
+     - amplifier inputs, about 0.1 to 0.25 uA of bias current each
    * - outp, outn
      - output
-     - 1.85 V to vdd - 0.55 V
+     - vcm +/- 0.2 V each (0.4 V differential) where the gain holds 66 dB
+       at every corner, wider at 27 C (see Switched-capacitor use)
      - amplifier outputs, 2 pF load each
    * - vcm
      - input
@@ -125,10 +129,10 @@ the inputs to vcm, so a driven input would be trimmed in as offset, and a
 closed loop would hold the outputs at vcm.
 
 The inputs may go anywhere from vss to vdd in overload. Each input has a
-450 ohm rppd resistor in series, with a diode clamp between the two bases
+225 ohm rppd resistor in series, with a diode clamp between the two bases
 and a clamp from each emitter to its own base behind it, so a full-range
-overload draws up to about 3.4 mA into one pin and out of the other at
-3.6 V (3.38 mA in the overload bench at fast_hot, commit 496d17a). No HBT
+overload draws up to about 6 mA into one pin and out of the other at
+3.6 V (5.75 mA in the overload bench at fast_hot, commit be2a753). No HBT
 exceeds 1.0 V collector to emitter in such an overload (row overload_vce).
 
 Note that the gates of the hv devices see up to 3.6 V at the top of the
@@ -162,6 +166,91 @@ that keeps running after done changes nothing.
    strobe   ________________________ ... /~~~\______ ... /~~~\___
    done     ________________________ ... ___________ ... ____/~~
             |sync  |  bit 5: reset, 6 x integrate, strobe | ... bit 0 |
+
+Switched-capacitor use
+----------------------
+
+The macro is meant for a switched-capacitor stage clocked at 10 MHz, with
+the summing nodes on its inputs and their common mode restored through the
+sampling capacitors each phase. The figures below are from the benches
+range, gain2, trim and rejection, run with ``signoff sim`` at commit
+be2a753 on the extracted drawn blocks; the rows that gate them are in the
+results table of Electrical characteristics. "3.0 V, 100 C" marks the slow
+or fast corner run at 3.0 V and 100 C.
+
+Output range. The incremental differential gain is measured in a
+unit-gain DC loop with a floating differential source, with the inputs'
+common mode 0.1 V below, at and 0.1 V above the outputs'. The gain holds
+66 dB over +/-0.4 V of differential output at every condition. Hot and at
+3.0 V the low output meets the pair's collectors first, and with the
+inputs 0.1 V above the outputs' common mode the range where the gain holds
+66 dB is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss_fast_passives_cold
+     - slow, 3.0 V, 100 C
+     - fast, 3.0 V, 100 C
+   * - gain at +/-0.4 V, worst (dB)
+     - 76.1
+     - 76.5
+     - 69.4
+     - 72.7
+     - 68.8
+     - 66.5
+   * - gain at +/-0.5 V, worst (dB)
+     - 75.4
+     - 75.5
+     - 64.6
+     - 71.9
+     - 64.2
+     - 62.0
+   * - differential output at 66 dB (V)
+     - beyond 0.8
+     - beyond 0.8
+     - 0.48
+     - 0.80
+     - 0.47
+     - 0.41
+
+With the inputs at or below the outputs' common mode the gain stays above
+66 dB to +/-0.5 V everywhere, so a stage whose summing nodes sit at or below
+vcm has the wider range.
+
+Gain-2 stage. The stage has Cs = 2 pF and Cf = 1 pF a side of equal MIM
+units, the 2 pF load, bottom-plate sampling through kit transmission gates
+and a 45 ns amplification phase, with the summing nodes held at vcm or
+vcm + 0.1 V while sampling. For a 0.5 V differential output step the gain
+at the end of the amplification phase is within 0.9 % of 2 at every
+condition (0.35 % at tt, 0.89 % low at slow, 3.0 V, 100 C, 0.64 % high at
+ss_fast_passives_cold), and the output is within 0.1 % of its end value
+15 to 25 ns after the phase begins. The error is the pair's base current:
+each output's charge passes 1/beta of itself through the other side's
+summing node, and the neutralising capacitors return it at a beta near
+600, so the residue follows the spread of the HBT's beta over process and
+temperature.
+
+Input bias current. Each input draws 0.11 uA at tt and 0.25 uA at slow,
+3.0 V, 100 C (0.05 to 0.14 uA at the other corners), about 38 % of the
+pair's base current, which the cancellation block returns. The two pins
+differ by the pair's mismatch (a sigma of a few nA), which the cancellation
+leaves as it was. In a switched-capacitor stage the summing nodes have no
+DC path, so each phase the bias current shifts their common mode by about
+Ib x T / Cs: 5 mV at tt and 13 mV at slow, 3.0 V, 100 C over a 100 ns period
+on 2 pF. The stage restores it through Cs each phase. After power-up the
+cancellation takes 12 to 40 us to settle, and until then the bias current
+is up to the pair's full base current.
+
+Rejection. Referred to the input and over eight mismatch samples at each
+condition, the supply rejection at 1 kHz is 94 dB or more (94.4 dB at fast,
+3.0 V, 100 C) and the common-mode rejection 104 dB or more; at 1 MHz both
+are 87 dB or more. A nominal, symmetric circuit has no such path,
+so the figures come from mismatch.
 
 Electrical characteristics
 --------------------------

@@ -430,3 +430,131 @@ In the simulations the Icarus image takes its reset state at the first
 clock edge (2 us), because an rst_n that is low from time zero gives it no
 edge; until then the logic's outputs read low, as before this change.
 
+
+Gain lost at the low output with the inputs above the outputs' common mode
+--------------------------------------------------------------------------
+
+The range bench (``signoff sim signoff/laktrim.toml range``, commit d765c8e)
+read 65.4 dB at fast_hot and 62.9 and 61.9 dB at slow and fast process,
+3.0 V and 100 C over +/-0.4 V of differential output, each with the inputs
+0.1 V above the outputs' common mode; with the inputs at or below it every
+condition held 67.8 dB or more. The low output then sits 0.2 V below vcm
+while the emitters sit one Vbe, 0.62 V hot, below the inputs at vcm + 0.1 V,
+which leaves 0.32 V for the pair's VCE and the NMOS cascode together. At
+fast process, 3.0 V and 100 C and 0.4 V out, MNC1 had 0.105 V across it
+against a saturation voltage of 0.245 V, and Q1 0.21 V. No sizing keeps
+both in their proper regions in 0.32 V, and an output common mode apart
+from vcm does not help a row that is measured relative to it.
+
+The npn13G2 model keeps a high output resistance down to about 0.3 V
+collector to emitter when hot, so MNC1 and MNC2 are now four times wider
+(220 um, 32 fingers, with MRB scaled to keep the pair at about 0.35 V).
+At the low end of the swing the cascode runs in triode as a small
+resistance, and the pair's own output resistance holds the gain. The worst
+condition, fast process at 3.0 V and 100 C, reads 66.5 dB (commit be2a753).
+The gain at +/-0.5 V stays below 66 dB there (62.0 dB) and is printed only.
+
+Gain-2 stage 2 to 4.4 % low
+---------------------------
+
+The gain-2 bench (Cs 2 pF, Cf 1 pF, 2 pF load, 0.5 V output step) read the
+gain 2.1 % low at tt and 4.4 % low at slow process, 3.0 V and 100 C at the
+end of the amplification phase (commit d765c8e), and settling to 0.1 %
+took 36 to 43 ns of the 45 ns phase. While the stage settles each output's
+collector current charges that output's capacitance, and 1/beta of that
+charge leaves the summing node of the other side as base current, which
+acts as a capacitance of C_out / beta in parallel with Cf. With 6 pF of
+compensation C_out was about 9 pF, and beta runs from 285 (slow HBT, hot)
+to 1700 (fast HBT, cold). The pair's base-collector capacitance, 60 fF a
+side, adds k x Cbc, where k is how far the collector follows the output
+through the cascode.
+
+Four changes bring every condition within 0.9 %:
+
+- The compensation is 1 pF a side. The second pole that had needed 6 pF was
+  the base resistors with the pair's input capacitance, not the cascode
+  nodes: in a design deck with 1 pF the phase margin at tt was 57 degrees
+  with 450 ohm and 64 degrees with the base resistors halved to 225 ohm
+  (twice as wide, in the drawn pair). A full-range overload now draws up to 5.8 mA (fast_hot)
+  and the base clamps hold 0.90 V at slow_cold.
+- A 12 fF MIM capacitor from each output to its own side's input returns
+  the base-current charge at a beta near 600. The spread of beta leaves
+  +0.6 % with a fast HBT at 0 C and -0.9 % with a slow HBT at 100 C.
+- A 60 fF MIM capacitor from each input to the opposite pair collector
+  cancels k x Cbc. With the inputs 0.1 V above vcm and hot, the low side's
+  cascode is in triode and k is large, and this capacitor took the worst
+  condition from 1.2 % to 0.9 %.
+- The CMFB error pair is 10 um wide rather than 40 um, since with the
+  smaller output capacitance the common-mode loop kept only 51 degrees of
+  margin; it keeps 58 degrees or more.
+
+Settling to 0.1 % now takes 15 to 25 ns (commit be2a753).
+
+Cascode gates kicked by the output step
+---------------------------------------
+
+With 1 pF of compensation, settling to 0.1 % at fast process and 100 C took
+33 ns and the output crept for 100 ns after the step. The 0.5 V step
+coupled through the cascodes' gate capacitance into the shared gate line
+vgnc, which the bias block drives from a diode at 10 uA, and vgnc dipped
+30 mV and recovered over about 30 ns. Both sides of the step couple with
+opposite sign, but the low side's cascode runs in triode, so they do not
+cancel. A 1 pF MIM bypass from vgnc to vss holds the line, and settling
+took 14 ns in the same deck.
+
+Input current above 0.5 uA at slow process and 100 C
+----------------------------------------------------
+
+Each input drew 0.68 uA at slow process, 3.0 V and 100 C, where the slow
+HBT's beta is 285 (trim bench, commit d765c8e). The pair current is the
+trim array's, which the degeneration and step rows fix. A cancellation
+block (base_cancel) now returns about 62 % of the base current at every
+corner. One npn13G2 unit runs at I0, the density of a pair unit, from one
+finger of the trim master's mirror. An NMOS follower drives its base, so
+the follower's drain carries only the replica's base current. A diode in
+the replica's collector path takes the follower's Vgs back out, so the
+replica sits at 0.4 to 0.6 V collector to emitter. A PMOS mirror scales
+that current by 40 into one node, and two equal 1 Mohm rppd resistors split
+it to the two inputs, so the cancellation adds no difference between the
+pins beyond the resistors' 0.1 % mismatch. The worst pin now draws 0.25 uA
+(commit be2a753). The mirror charges its gates with nanoamperes, so the
+cancellation takes 12 to 40 us after power-up to settle.
+
+Common-mode loop bench lost its operating point
+-----------------------------------------------
+
+With the cancellation block in, the cmfb bench found no operating point at
+tt, and with the base-collector replicas in, none at slow_cold, although
+capacitors change nothing at DC. At slow_cold gmin and source stepping
+failed and the transient operating point stopped in the cascode bias HBT
+QCB. Stepping the supply near 3.3 V showed a failure at one supply in
+twelve with or without the cancellation block, so the convergence was
+fragile before. The bench now tries Newton first and falls back to gmin
+stepping, as the benches that step through operating points do, and
+converges at every corner with the same margin.
+
+Input common mode set below the outputs' when asked for above
+-------------------------------------------------------------
+
+The ac and trim decks took vicm as the input common mode above the
+outputs', as their comments said, but the sources were wired so that the
+inputs sat vicm below. Every crossing record up to commit dd490bc that
+names vicm = -0.1 or +0.1 V therefore ran the other case; both cases were
+run, so nothing was left out. The sources now carry -vicm, which puts the
+inputs vicm above the outputs (commit d765c8e).
+
+Span row read each sample's own offset
+--------------------------------------
+
+The span row took the smaller of the closed-loop offsets at code 0 and at
+code 63, which on the nominal circuit is the array's reach, since the
+offset at mid-scale is 15 to 20 uV. On the four mismatch samples that the
+row now runs (``signoff sim signoff/laktrim.toml transfer --samples 4`` at
+commit be2a753) it read 6.85 to 7.13 mV on a sample whose pair was 1.3 to
+1.4 mV off, and 2 or 3 samples of 4 below 8 mV at each corner, although
+that sample's array reached 8.27 to 8.46 mV from its mid-scale code. The
+figure now is the reach from the mid-scale code (32, where the search
+starts) to each end, the smaller of the two; the offsets at the ends are
+printed as end_low_mv and end_high_mv. On those runs the reach is 8.19 mV
+at worst (fast_hot), and on the nominal circuit the figure moves by the
+mid-scale offset, 16 uV at tt.

@@ -306,3 +306,86 @@ the clamps QE1 and QE2 (iref rising with vdd, vddd and vcm 1 us later): the
 outputs settle within
 10 mV of vcm in 2.14 us at slow_cold, 1.36 us at fast_hot and 1.47 us at ss
 with fast passives and 0 C.
+
+Review of the macro in its switched-capacitor use
+-------------------------------------------------
+
+The built macro was reviewed as the residue and integrator amplifier of a
+switched-capacitor ADC, and the plan's section on that use was reviewed in
+turn. The cases below are the ones this work repairs or covers; those on
+the model and the integrator are open elsewhere in the plan. Each new row
+runs at every corner and at 3.0 V and 100 C on slow and fast process. The
+figures before are from the new benches at commit d765c8e, after at commit
+be2a753.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G4, H1
+     - The gain held only near zero output: with the inputs 0.1 V above the
+       outputs' common mode it fell to 65.4 dB at fast_hot and to 62.9 and
+       61.9 dB at slow and fast process, 3.0 V and 100 C, over +/-0.4 V of
+       differential output. The pair's VCE and the NMOS cascode share
+       about 0.32 V there, and an output common mode apart from vcm does
+       not widen a window measured relative to it.
+     - serious
+     - The NMOS cascodes are four times wider, so at the low end of the
+       swing they run in triode as a small resistance and the pair's own
+       output resistance holds the gain: 66.5 dB at fast process, 3.0 V
+       and 100 C, 68.8 dB at slow (design notes, 'Gain lost at the low
+       output'). The datasheet states the range where 66 dB holds.
+     - range bench, rows output_range_gain and
+       output_range_gain_low_supply_hot
+   * - G6, H2
+     - A gain-2 stage (Cs 2 pF, Cf 1 pF, 2 pF load) fell 2.1 % short at tt
+       and 4.4 % at slow process, 3.0 V and 100 C: the base current that
+       accompanies each output's charge, C_out / beta, and the pair's
+       base-collector capacitance seen through the cascode, k x Cbc.
+     - serious
+     - Compensation cut from 6 pF to 1 pF a side, which the halved base
+       resistors allow (the second pole was theirs); 12 fF neutralising
+       capacitors from each output to its own side's input; 60 fF from each
+       input to the opposite collector for k x Cbc. Within 0.9 % at every
+       condition, the residue following beta's spread (design notes,
+       'Gain-2 stage 2 to 4.4 % low').
+     - gain2 bench, rows gain2_error and gain2_error_low_supply_hot
+   * - G7
+     - Settling to 0.1 % took 36 to 43 ns of the 45 ns amplification phase.
+     - moderate
+     - The smaller compensation gives 210 to 380 MHz of unity-gain
+       bandwidth at 62 degrees or more of phase margin, and a bypass on the
+       cascode gate line stops the step from kicking it; 15 to 25 ns.
+     - gain2 bench, rows gain2_settling and gain2_settling_low_supply_hot
+   * - G2, H4
+     - The input current was neither stated nor bounded, and reached
+       0.68 uA a pin at slow process, 3.0 V and 100 C, where the slow HBT's
+       beta is 285.
+     - moderate
+     - A replica unit at the pair's density senses its own base current;
+       40 times that is split by two matched 1 Mohm resistors to the two
+       inputs, returning about 62 % of the base current at every corner
+       without a difference between the pins. 0.25 uA worst; the datasheet
+       states it and the common-mode shift Ib x T / Cs it causes.
+     - trim bench, rows input_bias_current and
+       input_bias_current_low_supply_hot
+   * - G8
+     - No supply or common-mode rejection figure.
+     - moderate
+     - Benches added: 94 dB or more PSRR and 104 dB or more CMRR at 1 kHz
+       over eight mismatch samples at every condition.
+     - rejection bench, rows psrr, cmrr and their low-supply hot rows
+   * - G5
+     - The span row ran on the nominal circuit with 3.7 % of margin.
+     - minor
+     - The transfer bench runs four mismatch samples at each of its corners
+       in CI, and 24 a corner in ``make crossings``. Its span is the reach
+       from the mid-scale code, so that a sample's own offset does not count
+       (design notes, 'Span row read each sample's own offset'); 8.19 mV at
+       worst on four samples at fast_hot.
+     - transfer bench, row trim_span (samples)

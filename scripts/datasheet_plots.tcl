@@ -4,7 +4,9 @@ Draws the datasheet's curves with gnuplot from the runs of one signoff run
 (RUN_FOLDER is its build/signoff/NAME folder): open-loop gain and phase at
 tt, slow_cold and fast_hot (ac.dat of the ac bench), the trim transfer curve
 (transfer.dat), start-up (startup.dat), the offset of every trim sample
-before and after the search, and the drift of every drift sample from 27 C.
+before and after the search, the drift of every drift sample from 27 C,
+the gain over the output range (range.dat) and the gain-2 stage's step
+(gain2.dat), the last two also at 3.0 V and 100 C.
 RUN_NAME (for example the commit) is written under each plot.}
 
 if {[llength $argv] != 3} {
@@ -155,3 +157,35 @@ set key top left
 plot '$table' using 1:2 with linespoints pointsize 0.5 title 'drift bench samples, code found at 27 C and held', 4*(x-27) with lines dashtype 2 lc rgb 'gray40' title '4 uV/C', -4*(x-27) with lines dashtype 2 lc rgb 'gray40' notitle
 "
 file delete $table
+
+# gain over the output range, inputs 0.1 V above the outputs' common mode
+set plots {}
+foreach corner {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0 fast_hot_temp_100.0_vdd_3.0} {
+    set data [need [file join $spec range $corner range.dat]]
+    set title [string map {_temp_100.0_vdd_3.0 {, 3.0 V, 100 C}} $corner]
+    lappend plots "'$data' using 1:4 with linespoints pointsize 0.5 title '$title'"
+}
+gnuplot "$style
+set output '[file join $out range.png]'
+set xlabel 'differential output (V)'
+set ylabel 'incremental gain (dB)'
+set xrange \[-0.8:0.8\]
+set key bottom center
+plot [join $plots ,], 66 with lines dashtype 2 lc rgb 'gray40' title '66 dB'
+"
+
+# gain-2 stage step, summing nodes at vcm
+set plots {}
+foreach corner {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0} {
+    set data [need [file join $spec gain2 $corner gain2.dat]]
+    set title [string map {_temp_100.0_vdd_3.0 {, 3.0 V, 100 C}} $corner]
+    lappend plots "'$data' using ((\$1-150e-9)*1e9):(\$2) with lines title '$title'"
+}
+gnuplot "$style
+set output '[file join $out gain2.png]'
+set xlabel 'time from the start of the amplification phase (ns)'
+set ylabel 'differential output (V)'
+set xrange \[-5:60\]
+set key bottom right
+plot [join $plots ,]
+"

@@ -21,18 +21,19 @@ telemetry ADC.
      c1 ------+   1 uA keep-alive     +------ c2
   inp -RB- Q1 x32  (clamps QC1/QC2)  Q2 x32 -RB- inn    input_switch shorts
      e1 ------+--- R_D/2 --ce-- R_D/2 +------ e2           inp/inn to vcm; RB is
-              |                       |                    450 ohm, with a diode
+              |                       |                    225 ohm, with a diode
               |                       |                    clamp between bases
       +-------+-----------------------+-------+
       | trim_array: bits 0..5 and a half step,|   Widlar cell and master QM,
       | each steered to e1 or e2, rsil units; |   fed from iref through the
       | switch rail replica MR, QR            |   bias mirrors
       +---------------------------------------+
+  neutralise: 12 fF outp->inp, outn->inn; 60 fF inp->c2, inn->c1
+  base_cancel: replica unit at I0, its base current x40, split to inp, inn
   outp/outn -> strongarm -> level_down -> laktrim_cal (SAR at vddd)
   laktrim_cal -> level_up (vdd) -> cal, amp_rst, strobe
   laktrim_cal -> level_up (switch rail) -> code and half step
 ```
-
 The input pair and the trim array are drawn in Magic Tcl (layout/), and
 every run of the macro simulates their extracted netlists. The other blocks
 are xschem schematics, simulated with estimated wire loads on the nets
@@ -40,7 +41,7 @@ between the blocks.
 
 | drawn block | size | area | picture |
 |---|---|---|---|
-| input_pair | 80.80 x 74.66 um | 6,033 um2 | doc/input_pair.png |
+| input_pair | 80.80 x 74.59 um | 6,027 um2 | doc/input_pair.png |
 | trim_array | 127.30 x 344.99 um | 43,917 um2 | doc/trim_array.png |
 
 The pair's 64 units sit in an 8 x 8 common centroid inside a ring of
@@ -109,30 +110,14 @@ cores) ended SIGNOFF PASS on all three configurations, with 6276 tests of
 the project's own code passed and every planted fault caught, and
 signoff/pending empty.
 
-## Ports
+## Ports and operating conditions
 
-| port | direction | level | function |
-|---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | analog supply |
-| vddd | supply | 1.08 to 1.32 V | logic supply |
-| vss | ground | 0 V | ground and substrate |
-| inp, inn | input | vcm +/- 0.1 V in operation, vss to vdd without harm | amplifier inputs |
-| outp, outn | output | 1.85 V to vdd - 0.55 V | outputs, 2 pF load each |
-| vcm | input | 2.0 V | output common mode and the shorted inputs' level during reset and calibration |
-| iref | input | 20 uA into the pin | bias reference |
-| clk | input | vddd | 10 MHz calibration clock |
-| rst_n | input | vddd | low resets and holds cal and amp_rst high (inputs at vcm, outputs shorted), the rising edge starts calibration |
-| done | output | vddd | high once the code is found and held |
-| trim0 to trim5 | output | vddd | the code found |
-
-vdd rises first, vddd, vcm and iref follow within 1 us, and rst_n stays low
-for 3 us after that. While done is low both inputs must be undriven: the loop
-around the macro open and any signal source disconnected, because the input
-switches only shunt the inputs to vcm and a driven input would be trimmed in as
-offset. Each input pin has about 450 ohm in series, with a diode clamp to
-the other input and one from each emitter to its own base behind it, so a
-full-range overload draws up to about 3.4 mA. Gates of the hv devices see
-up to 3.6 V at the top of the supply range, above their 3.3 V rating.
+The ports, the operating conditions (power-up order, undriven inputs while
+done is low, overload) and the calibration sequence are given once, in the
+datasheet, doc/datasheet.rst, sections Ports, Operating conditions and
+Calibration. Its section Switched-capacitor use gives the output range, the
+gain-2 stage's error and settling, the input bias current and the
+rejection figures.
 
 ## Running it
 
