@@ -667,7 +667,7 @@ Layout
 .. image:: input_pair.png
 
 The input pair, 80.80 x 74.66 um (scripts/layout_png.tcl on the layout of
-commit 0dd479e, unchanged since). Its 64 units sit in an 8 x 8 common
+commit be2a753, whose base resistors are twice as wide as before). Its 64 units sit in an 8 x 8 common
 centroid inside a ring of shorted dummies, with R_D on the axis of symmetry
 and the trim taps on R_D's own terminals.
 

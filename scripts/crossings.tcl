@@ -18,9 +18,15 @@ foreach corner $crossings {
         --corner $corner --samples 0 --at vicm=-0.1,0,0.1]
     lappend jobs [list loops_$corner $crossing_config cmfb startup overload \
         --corner $corner --samples 0]
+    lappend jobs [list switched_$corner $crossing_config range gain2 \
+        --corner $corner --samples 0]
+}
+foreach corner $crossings seed {5001 5002 5003 5004 5005} {
+    lappend jobs [list rejection_$corner $crossing_config rejection \
+        --corner $corner --samples 8 --seed $seed]
 }
 foreach corner {tt slow_cold fast_hot} seed {3001 3002 3003} {
-    lappend jobs [list mismatch_$corner $config trim drift degen \
+    lappend jobs [list mismatch_$corner $config trim drift degen transfer \
         --corner $corner --samples 24 --seed $seed]
 }
 foreach corner $crossings seed {4001 4002 4003 4004 4005} {

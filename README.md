@@ -41,7 +41,7 @@ between the blocks.
 
 | drawn block | size | area | picture |
 |---|---|---|---|
-| input_pair | 80.80 x 74.59 um | 6,027 um2 | doc/input_pair.png |
+| input_pair | 80.80 x 74.66 um | 6,033 um2 | doc/input_pair.png |
 | trim_array | 127.30 x 344.99 um | 43,917 um2 | doc/trim_array.png |
 
 The pair's 64 units sit in an 8 x 8 common centroid inside a ring of
