@@ -158,34 +158,36 @@ plot '$table' using 1:2 with linespoints pointsize 0.5 title 'drift bench sample
 "
 file delete $table
 
-# gain over the output range, inputs 0.1 V above the outputs' common mode
-set plots {}
-foreach corner {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0 fast_hot_temp_100.0_vdd_3.0} {
-    set data [need [file join $spec range $corner range.dat]]
-    set title [string map {_temp_100.0_vdd_3.0 {, 3.0 V, 100 C}} $corner]
-    lappend plots "'$data' using 1:4 with linespoints pointsize 0.5 title '$title'"
+# one curve from each run of a bench, named after its condition
+proc condition_curves {bench file runs using style} {
+    global spec
+    set plots {}
+    foreach run $runs {
+        set data [need [file join $spec $bench $run $file]]
+        set title [string map {_temp_100.0_vdd_3.0 {, 3.0 V, 100 C}} $run]
+        lappend plots "'$data' using $using with $style title '$title'"
+    }
+    return [join $plots ,]
 }
+
+# gain over the output range, inputs 0.1 V above the outputs' common mode
+set plots [condition_curves range range.dat {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0 fast_hot_temp_100.0_vdd_3.0} 1:4 {linespoints pointsize 0.5}]
 gnuplot "$style
 set output '[file join $out range.png]'
 set xlabel 'differential output (V)'
 set ylabel 'incremental gain (dB)'
 set xrange \[-0.8:0.8\]
 set key bottom center
-plot [join $plots ,], 66 with lines dashtype 2 lc rgb 'gray40' title '66 dB'
+plot $plots, 66 with lines dashtype 2 lc rgb 'gray40' title '66 dB'
 "
 
 # gain-2 stage step, summing nodes at vcm
-set plots {}
-foreach corner {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0} {
-    set data [need [file join $spec gain2 $corner gain2.dat]]
-    set title [string map {_temp_100.0_vdd_3.0 {, 3.0 V, 100 C}} $corner]
-    lappend plots "'$data' using ((\$1-150e-9)*1e9):(\$2) with lines title '$title'"
-}
+set plots [condition_curves gain2 gain2.dat {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0} {((\$1-150e-9)*1e9):(\$2)} lines]
 gnuplot "$style
 set output '[file join $out gain2.png]'
 set xlabel 'time from the start of the amplification phase (ns)'
 set ylabel 'differential output (V)'
 set xrange \[-5:60\]
 set key bottom right
-plot [join $plots ,]
+plot $plots
 "
