@@ -2,6 +2,12 @@ laktrim whole circuit: power-up, calibration by the logic, closed loop, overload
 .include $ROOT/cells/laktrim.spice
 .model laktrim_cal_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/laktrim_cal.vvp"]
 
+* trapezoidal integration in this deck only. With gear, the saturated pair in
+* the overload answered every cut of the step at a clock edge with a dip at
+* its bases, and at ss_fast_passives_cold the step control then locked into a
+* 1.5 ns cycle for the whole of the first overload level.
+.option method=trap
+
 * vdd first, then vddd, vcm and iref within 1 us; rst_n low 3 us more
 vvss vss 0 0
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -9,16 +15,17 @@ vddd vddd 0 pwl(0 0 0.3u 0 1.3u {vddd})
 vcm vcm_src 0 pwl(0 0 0.6u 0 1.6u 2.0)
 rcm vcm_src vcm 100
 iref 0 iref pwl(0 0 1u 0 2u 20u)
-* the clock runs from 2 us, once every supply is up, for 85 cycles and stops
-* low at 10.5 us, after done, since the logic then holds. Logic events while
-* vddd ramps made the Icarus shim see time run backwards on a rejected step.
-* The source itself stops, because every edge of a free-running one breaks
-* the time step, and in the overload that follows, with the pair saturated,
-* each break set off ringing at its base.
+* the clock runs from 2 us, once every supply is up, to the end of the run.
+* Logic events while vddd ramps made the Icarus shim see time run backwards
+* on a rejected step.
+* The clock is written as a function of time, a square wave with 1 ns edges
+* (20 to 80 %), because the corners of a pulse source are breakpoints that
+* cut the step below a picosecond, and in the overload a saturated HBT then
+* stopped the run.
 * The Icarus image takes its reset state (cal and amp_rst high) at the first
 * clock edge, because an rst_n that is low from time zero gives it no edge;
 * the drawn flops reset as soon as vddd is up.
-vclk clk_src 0 pulse(0 {vddd} 2u 100p 100p 49.9n 100n 85)
+bclk clk_src 0 v = time < 1.975u ? 0 : {vddd}/2*(1 + tanh(22*sin(2*pi*10e6*(time - 1.975u) - pi/2)))
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 5.02u 0 5.0202u {vddd})
 rrst rst_src rst_n 1k

@@ -558,3 +558,49 @@ starts) to each end, the smaller of the two; the offsets at the ends are
 printed as end_low_mv and end_high_mv. On those runs the reach is 8.19 mV
 at worst (fast_hot), and on the nominal circuit the figure moves by the
 mid-scale offset, 16 uV at tt.
+
+Whole-circuit clock through the overload
+----------------------------------------
+
+With its clock left running to the end of the deck, the whole-circuit run at
+slow_cold stopped on 'timestep too small' at 11.6501 us in a pair unit (X68),
+at the end of the first falling clock edge of the overload; tt and fast_hot
+ran through (one-off copies of the system deck at commit 6cc412c). Nothing
+couples the clock to the pair electrically. The corners of its pulse source
+are breakpoints, and after each one ngspice cuts the step to a tenth of the
+last step, at order one. At the end of a 100 ps edge that left steps of 0.08
+to 0.15 ps. In the overload the on side of the pair is saturated, and there
+the kit's HBT card jumps when the step is cut: at tt that one step at
+11.6501 us moved e1 by 1.2 mV, and every clock edge of the overload left a
+dip of 20 to 28 mV at the base, none in closed loop. A core-only deck of the
+overload segment showed the same. From an operating point of the held
+overload (inp at 2.5 V and inn at 1.5 V through 1 kohm, loop open, code 32),
+the first step of 0.3 ps moved the units' internal collector by 1.6 mV and
+the base by 1.1 mV, and the base dipped 10 mV before it settled over 1 ns.
+With balanced inputs, or with the card's epitaxial charge (qco) set to zero
+in a copy, nothing moved, and a clock edge then left 0.5 mV at the base
+instead of 26 mV. A 50 ns triangle clock, whose corners fall where the buffer
+is idle, stopped the core-only deck at one of its corners, so the breakpoint
+alone is enough.
+
+A clock written as a function of time, with 1 ns edges and no breakpoints,
+ran through with gear at tt, slow_cold and fast_hot. At
+ss_fast_passives_cold the step control then locked into a cycle of about
+1.5 ns for the whole first overload level: the step grew to 150 ps and fell
+to 2 ps, and the base dropped 15 mV each time (28,500 points where the deck
+without a clock takes 580, and 1,440 CPU seconds). Fixed steps of 2 ps with
+gear and with trapezoidal integration agreed within 1.2 mV and did not
+cycle, and the core-only deck at that crossing took 118 points per 100 ns of
+overload with trapezoidal integration against 2,900 with gear. Trapezoidal
+integration with the pulse clock still stopped at that crossing, at
+13.70001 us at the end of a clock edge, in bit 1's HBT. The system deck now
+has both the clock without breakpoints and trapezoidal integration. Every
+corner runs through with the same code, offset and cycle count, the worst
+VCE moves by less than 0.1 mV, an edge in the overload leaves a dip of 5 to
+9 mV at the base, and a run takes 250 to 310 CPU seconds (``signoff sim
+signoff/laktrim.toml system``). With gear the crossing had spent 20,000 of
+its 38,000 points in the power-up; trapezoidal integration takes 1,200
+there. On the amplifier with the neutralising capacitors and the
+cancellation block (commit dbeb5ec and this deck) the four corners run
+through with code 32, 51 cycles, 0.014 to 0.021 mV and 0.76 to 0.87 V of
+worst VCE.

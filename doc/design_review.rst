@@ -389,3 +389,18 @@ be2a753.
        (design notes, 'Span row read each sample's own offset'); 8.19 mV at
        worst on four samples at fast_hot.
      - transfer bench, row trim_span (samples)
+   * - G9
+     - With the clock left running, as on the chip, the whole-circuit run
+       at slow_cold calibrated but stopped in the overload segment on a
+       time step too small at a pair unit, so no VCE figure came out.
+     - moderate
+     - Numerical, not electrical: the pulse source's corners are
+       breakpoints, after which the step fell below a picosecond and the
+       saturated pair's model jumped. The deck's clock is a function of
+       time with 1 ns edges and no breakpoints, through the same 100 ohm
+       and input buffer, and the deck integrates with the trapezoidal
+       rule, since gear locked into a 1.5 ns step cycle at
+       ss_fast_passives_cold (design notes, 'Whole-circuit clock through
+       the overload'). The clock runs to the end of the run at every corner.
+     - system bench, rows calibration_cycles, hbt_vce,
+       whole_circuit_typical and whole_circuit_corners
