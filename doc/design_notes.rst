@@ -604,3 +604,35 @@ there. On the amplifier with the neutralising capacitors and the
 cancellation block (commit dbeb5ec and this deck) the four corners run
 through with code 32, 51 cycles, 0.014 to 0.021 mV and 0.76 to 0.87 V of
 worst VCE.
+
+Gain-2 error past 1 % where fast transistors meet slow HBTs
+-----------------------------------------------------------
+
+``make crossings`` at commit 0ecfacb found the gain-2 stage 1.12 % low at
+fast transistors with slow passives and HBTs, 3.6 V and 100 C, and 1.04 %
+low there at 3.0 V. The slow HBT's beta is lowest hot, and the fast
+cascodes' lower intrinsic gain adds to k x Cbc on the side whose cascode
+runs in triode. The neutralising capacitors had been set from the
+sign-off corners alone, where the error ran from -0.89 % (slow, 3.0 V,
+100 C) to +0.64 % (ss_fast_passives_cold), so the band was off centre.
+They are now 14.2 fF rather than 11.8 fF, which centres it: -0.88 % at that
+crossing, -0.81 % there at 3.0 V, -0.66 % at slow process, 3.0 V and
+100 C, and +0.89 % at ss_fast_passives_cold, the other end (``signoff sim``
+of the gain2 bench at those corners on the change, commit named in the
+crossing record's follow-up below).
+
+Output range at slow transistors with fast HBTs, 3.0 V and 100 C
+----------------------------------------------------------------
+
+The same crossing run read 65.0 dB over +/-0.4 V at slow transistors with
+fast passives and HBTs, 3.0 V and 100 C, with the inputs 0.1 V above the
+outputs' common mode; 66 dB holds to +/-0.37 V there. The fast HBT's low Vbe
+leaves the least room under the low output, and the slow cascode has the
+highest resistance in triode. Three attempts in a design deck at that
+condition: the cascodes as built, 65.05 dB; eight times their first width
+(440 um), 65.99 dB; eight times with the pair's VCE raised from 0.35 V to
+0.40 and 0.45 V, 66.03 and 66.05 dB. None clears 66 dB by more than the
+numerical noise of the bench, and the wider cascode adds output
+capacitance that the gain-2 stage pays for, so the case stays listed in
+signoff/pending with its figure. The sign-off rows at 3.0 V and 100 C
+(slow transistors with slow HBTs, fast with fast) are met.

@@ -132,7 +132,9 @@ yet, the item stands in signoff/pending.
        bases hold the bases within one diode drop and limit the pin current
        to 3.4 mA. At tt, noise rises from 2.1 to 4.4 nV/rtHz and phase
        margin falls from 84.6 to 77.2 deg (signoff sim at commits 69ffcd4
-       and 5d15fbe).
+       and 5d15fbe). The resistors are 225 ohm since the changes for the
+       switched-capacitor use (G6 below), and the pin current is up to
+       5.8 mA.
      - overload bench (project row vbe_reverse, worst 0.88 V at slow_cold in
        the signoff run at commit 5451e3e)
    * - S3
