@@ -34,7 +34,7 @@ Block diagram
       +---------------------------------------+
 
   input_switch: shorts inp and inn to vcm while cal is high
-  neutralise: 12 fF from each output to its own side's input, 60 fF from
+  neutralise: 14 fF from each output to its own side's input, 60 fF from
               each input to the opposite pair collector
   base_cancel: a replica unit's base current, x40, split to inp and inn
   outp, outn -> strongarm -> level_down -> laktrim_cal (vddd)
@@ -174,7 +174,8 @@ The macro is meant for a switched-capacitor stage clocked at 10 MHz, with
 the summing nodes on its inputs and their common mode restored through the
 sampling capacitors each phase. The figures below are from the benches
 range, gain2, trim and rejection, run with ``signoff sim`` at commit
-be2a753 on the extracted drawn blocks; the rows that gate them are in the
+be2a753 on the extracted drawn blocks (the gain-2 stage's after the
+neutralising capacitors grew to 14 fF, commit named in the design notes); the rows that gate them are in the
 results table of Electrical characteristics. "3.0 V, 100 C" marks the slow
 or fast corner run at 3.0 V and 100 C.
 
@@ -227,12 +228,12 @@ units, the 2 pF load, bottom-plate sampling through kit transmission gates
 and a 45 ns amplification phase, with the summing nodes held at vcm or
 vcm + 0.1 V while sampling. For a 0.5 V differential output step the gain
 at the end of the amplification phase is within 0.9 % of 2 at every
-condition (0.35 % at tt, 0.89 % low at slow, 3.0 V, 100 C, 0.64 % high at
-ss_fast_passives_cold), and the output is within 0.1 % of its end value
-15 to 25 ns after the phase begins. The error is the pair's base current:
+condition (0.59 % high at tt, 0.66 % low at slow, 3.0 V, 100 C, 0.89 % high
+at ss_fast_passives_cold), and the output is within 0.1 % of its end value
+15 to 26 ns after the phase begins. The error is the pair's base current:
 each output's charge passes 1/beta of itself through the other side's
 summing node, and the neutralising capacitors return it at a beta near
-600, so the residue follows the spread of the HBT's beta over process and
+400, so the residue follows the spread of the HBT's beta over process and
 temperature.
 
 Input bias current. Each input draws 0.11 uA at tt and 0.25 uA at slow,

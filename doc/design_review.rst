@@ -351,7 +351,7 @@ be2a753.
        base-collector capacitance seen through the cascode, k x Cbc.
      - serious
      - Compensation cut from 6 pF to 1 pF a side, which the halved base
-       resistors allow (the second pole was theirs); 12 fF neutralising
+       resistors allow (the second pole was theirs); 14 fF neutralising
        capacitors from each output to its own side's input; 60 fF from each
        input to the opposite collector for k x Cbc. Within 0.9 % at every
        condition, the residue following beta's spread (design notes,

@@ -28,7 +28,7 @@ telemetry ADC.
       | each steered to e1 or e2, rsil units; |   fed from iref through the
       | switch rail replica MR, QR            |   bias mirrors
       +---------------------------------------+
-  neutralise: 12 fF outp->inp, outn->inn; 60 fF inp->c2, inn->c1
+  neutralise: 14 fF outp->inp, outn->inn; 60 fF inp->c2, inn->c1
   base_cancel: replica unit at I0, its base current x40, split to inp, inn
   outp/outn -> strongarm -> level_down -> laktrim_cal (SAR at vddd)
   laktrim_cal -> level_up (vdd) -> cal, amp_rst, strobe
