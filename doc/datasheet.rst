@@ -174,8 +174,8 @@ The macro is meant for a switched-capacitor stage clocked at 10 MHz, with
 the summing nodes on its inputs and their common mode restored through the
 sampling capacitors each phase. The figures below are from the benches
 range, gain2, trim and rejection, run with ``signoff sim`` at commit
-be2a753 on the extracted drawn blocks (the gain-2 stage's after the
-neutralising capacitors grew to 14 fF, commit named in the design notes); the rows that gate them are in the
+be2a753 on the extracted drawn blocks (the gain-2 stage's at commit 9a2d365,
+after the neutralising capacitors grew to 14 fF); the rows that gate them are in the
 results table of Electrical characteristics. "3.0 V, 100 C" marks the slow
 or fast corner run at 3.0 V and 100 C.
 

@@ -618,8 +618,7 @@ sign-off corners alone, where the error ran from -0.89 % (slow, 3.0 V,
 They are now 14.2 fF rather than 11.8 fF, which centres it: -0.88 % at that
 crossing, -0.81 % there at 3.0 V, -0.66 % at slow process, 3.0 V and
 100 C, and +0.89 % at ss_fast_passives_cold, the other end (``signoff sim``
-of the gain2 bench at those corners on the change, commit named in the
-crossing record's follow-up below).
+of the gain2 bench at those corners, commit 9a2d365).
 
 Output range at slow transistors with fast HBTs, 3.0 V and 100 C
 ----------------------------------------------------------------
