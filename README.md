@@ -153,35 +153,39 @@ signoff/crossings/laktrim_crossings.toml adds the crossings as corners for
 shifters, logic in d_cosim); they are design benches and are not part of CI.
 
 CPU time of one run of each bench at tt with no mismatch, from
-`/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at
-commit 6c4e733 (user seconds of the whole command, which includes signoff
-extracting the drawn blocks; one ngspice thread a run):
+`/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` (user
+seconds of the whole command, which includes signoff extracting the drawn
+blocks; one ngspice thread a run). The rows marked ef84b0a were timed at
+that commit, two to four commands at a time on an otherwise idle machine;
+the others at commit 6c4e733, before the amplifier's changes for the
+switched-capacitor use.
 
-| bench | configuration | CPU s | what it runs |
-|---|---|---|---|
-| ac | laktrim | 12.3 | .ac, differential gain, bandwidth and loop phase margin |
-| cmfb | laktrim | 9.6 | .ac of the common-mode loop broken at the CMFB output |
-| noise | laktrim | 9.5 | .noise at 1 MHz |
-| power | laktrim | 13.7 | 3 us transient in the held state |
-| startup | laktrim | 122.8 | supply ramp in reset and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
-| trim | laktrim | 23.1 | search on the transistors with ideal decisions, closed-loop offset |
-| drift | laktrim | 24.1 | search at 27 C, offset at 0 and 100 C with the code held |
-| drift_plus, drift_minus | laktrim | 33.8, 33.5 | the same with the pair unbalanced by eight unit areas either way |
-| transfer | laktrim | 139.7 | closed-loop offset at all 64 codes (transient, 100 ns a code), spans at 0 and 100 C |
-| degen | laktrim | 9.8 | operating point of every trim source, mirror margins at 3.0 V and 100 C |
-| overload | laktrim | 57.2 | 11.5 us transient of differential and common-mode input overload |
-| system | laktrim | 334.7 | whole circuit with the logic through d_cosim: power-up, calibration, closed-loop offset, overload |
-| pair | input_pair | 24.0 | the drawn pair in the core, each input stepped across the supply in 10 ns |
-| array | trim_array | 3.5 | operating point of the drawn array alone, fed by the bias block |
-| model | laktrim | 82 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
-| logic | laktrim | 99 | logic bench: laktrim_cal around the model, 468 cases checked cycle by cycle |
-| reset | laktrim | 1 | Icarus reset test of laktrim_cal |
-| flow | laktrim | 129 | stock OpenROAD flow of laktrim_cal, slow and fast corners |
+| bench | configuration | CPU s | commit | what it runs |
+|---|---|---|---|---|
+| ac | laktrim | 7.0 | ef84b0a | .ac, differential gain, bandwidth and loop phase margin |
+| cmfb | laktrim | 5.6 | ef84b0a | .ac of the common-mode loop broken at the CMFB output |
+| noise | laktrim | 9.5 | 6c4e733 | .noise at 1 MHz |
+| power | laktrim | 13.7 | 6c4e733 | 3 us transient in the held state |
+| startup | laktrim | 58.2 | ef84b0a | supply ramp in reset and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
+| trim | laktrim | 43.5 | ef84b0a | search on the transistors with ideal decisions, closed-loop offset and input currents |
+| drift | laktrim | 26.8 | ef84b0a | search at 27 C, offset at 0 and 100 C with the code held |
+| drift_plus, drift_minus | laktrim | 33.8, 33.5 | 6c4e733 | the same with the pair unbalanced by eight unit areas either way |
+| transfer | laktrim | 124.2 | ef84b0a | closed-loop offset at all 64 codes (transient, 100 ns a code), spans at 0 and 100 C |
+| degen | laktrim | 9.8 | 6c4e733 | operating point of every trim source, mirror margins at 3.0 V and 100 C |
+| overload | laktrim | 57.2 | 6c4e733 | 11.5 us transient of differential and common-mode input overload |
+| system | laktrim | 326.8 | ef84b0a | whole circuit with the logic through d_cosim, its clock running throughout: power-up, calibration, closed-loop offset, overload |
+| range | laktrim | 90.2 | ef84b0a | 33 operating points with a one-point .ac each: incremental gain over the output range at three input common modes |
+| gain2 | laktrim | 95.4 | ef84b0a | gain-2 switched-capacitor stage, two 400 ns transients (summing nodes at vcm and 0.1 V above) |
+| rejection | laktrim | 8.6 | ef84b0a | three .ac runs at 1 kHz and 1 MHz: differential, supply and common-mode inputs |
+| pair | input_pair | 24.0 | 6c4e733 | the drawn pair in the core, each input stepped across the supply in 10 ns |
+| array | trim_array | 3.5 | 6c4e733 | operating point of the drawn array alone, fed by the bias block |
+| model | laktrim | 82 | 1ed3be4 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
+| logic | laktrim | 99 | 7c003f3 | logic bench: laktrim_cal around the model, 468 cases checked cycle by cycle |
+| reset | laktrim | 1 | 7c003f3 | Icarus reset test of laktrim_cal |
+| flow | laktrim | 129 | 5388246 | stock OpenROAD flow of laktrim_cal, slow and fast corners |
 
-The startup figure is of the timing command above at commit f99a4e9, after
-the bench moved to the reset state. The model, logic, reset and flow
-figures are the user and system time of single runs at commits 1ed3be4,
-7c003f3 and 5388246, not of the timing command above.
+The model, logic, reset and flow figures are the user and system time of
+single runs, not of the timing command above.
 
 ## Layout of the project
 
