@@ -167,16 +167,16 @@ switched-capacitor use.
 | noise | laktrim | 9.5 | 6c4e733 | .noise at 1 MHz |
 | power | laktrim | 13.7 | 6c4e733 | 3 us transient in the held state |
 | startup | laktrim | 58.2 | ef84b0a | supply ramp in reset and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
-| trim | laktrim | 43.5 | ef84b0a | search on the transistors with ideal decisions, closed-loop offset and input currents |
+| trim | laktrim | 43.5 | ef84b0a | search on the transistors with ideal decisions, closed-loop offset and input currents, at the corner and at 3.0 V and 100 C (two runs) |
 | drift | laktrim | 26.8 | ef84b0a | search at 27 C, offset at 0 and 100 C with the code held |
 | drift_plus, drift_minus | laktrim | 33.8, 33.5 | 6c4e733 | the same with the pair unbalanced by eight unit areas either way |
 | transfer | laktrim | 124.2 | ef84b0a | closed-loop offset at all 64 codes (transient, 100 ns a code), spans at 0 and 100 C |
 | degen | laktrim | 9.8 | 6c4e733 | operating point of every trim source, mirror margins at 3.0 V and 100 C |
 | overload | laktrim | 57.2 | 6c4e733 | 11.5 us transient of differential and common-mode input overload |
 | system | laktrim | 326.8 | ef84b0a | whole circuit with the logic through d_cosim, its clock running throughout: power-up, calibration, closed-loop offset, overload |
-| range | laktrim | 90.2 | ef84b0a | 33 operating points with a one-point .ac each: incremental gain over the output range at three input common modes |
-| gain2 | laktrim | 95.4 | ef84b0a | gain-2 switched-capacitor stage, two 400 ns transients (summing nodes at vcm and 0.1 V above) |
-| rejection | laktrim | 8.6 | ef84b0a | three .ac runs at 1 kHz and 1 MHz: differential, supply and common-mode inputs |
+| range | laktrim | 90.2 | ef84b0a | 33 operating points with a one-point .ac each: incremental gain over the output range at three input common modes, at the corner and at 3.0 V and 100 C (two runs) |
+| gain2 | laktrim | 95.4 | ef84b0a | gain-2 switched-capacitor stage, two 400 ns transients (summing nodes at vcm and 0.1 V above), at the corner and at 3.0 V and 100 C (two runs) |
+| rejection | laktrim | 8.6 | ef84b0a | three .ac runs at 1 kHz and 1 MHz: differential, supply and common-mode inputs, at the corner and at 3.0 V and 100 C (two runs) |
 | pair | input_pair | 24.0 | 6c4e733 | the drawn pair in the core, each input stepped across the supply in 10 ns |
 | array | trim_array | 3.5 | 6c4e733 | operating point of the drawn array alone, fed by the bias block |
 | model | laktrim | 82 | 1ed3be4 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
