@@ -170,8 +170,8 @@ proc condition_curves {bench file runs using style} {
     return [join $plots ,]
 }
 
-# gain over the output range, inputs 0.1 V above the outputs' common mode
-set plots [condition_curves range range.dat {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0 fast_hot_temp_100.0_vdd_3.0} 1:4 {linespoints pointsize 0.5}]
+# gain over the output range, inputs' common mode 0.1 V above vcm
+set plots [condition_curves range range.dat {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0 fast_hot_temp_100.0_vdd_3.0} 1:4 lines]
 gnuplot "$style
 set output '[file join $out range.png]'
 set xlabel 'differential output (V)'
