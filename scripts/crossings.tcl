@@ -18,11 +18,19 @@ foreach corner $crossings {
         --corner $corner --samples 0 --at vicm=-0.1,0,0.1]
     lappend jobs [list loops_$corner $crossing_config cmfb startup overload \
         --corner $corner --samples 0]
-    lappend jobs [list switched_$corner $crossing_config range gain2 \
+    lappend jobs [list switched_$corner $crossing_config range gain2 integrator \
         --corner $corner --samples 0]
 }
 foreach corner $crossings seed {5001 5002 5003 5004 5005} {
     lappend jobs [list rejection_$corner $crossing_config rejection \
+        --corner $corner --samples 8 --seed $seed]
+}
+foreach corner $crossings seed {6001 6002 6003 6004 6005} {
+    lappend jobs [list integrator_$corner $crossing_config integrator \
+        --corner $corner --samples 24 --seed $seed]
+}
+foreach corner {ff_hot_low ss_hot_low} seed {7001 7002} {
+    lappend jobs [list range_$corner $crossing_config range \
         --corner $corner --samples 8 --seed $seed]
 }
 foreach corner {tt slow_cold fast_hot} seed {3001 3002 3003} {
