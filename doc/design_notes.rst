@@ -635,3 +635,75 @@ numerical noise of the bench, and the wider cascode adds output
 capacitance that the gain-2 stage pays for, so the case stays listed in
 signoff/pending with its figure. The sign-off rows at 3.0 V and 100 C
 (slow transistors with slow HBTs, fast with fast) are met.
+
+Gain read high by .ac where the pair heats
+------------------------------------------
+
+The kit's npn13G2 has self-heating on by default (selft=1). A pair unit's
+thermal time constant is near 5 ns, so its temperature follows the signal
+within a switched-capacitor phase, and the gain that such a stage sees is
+the slope of the DC transfer. ngspice's .ac gain at the same operating
+point reads higher, flat from 1 mHz to 1 kHz. At fast process, 3.0 V and
+100 C, with the inputs' common mode 0.1 V above vcm, it read 66.44 dB at
++/-0.4 V of differential output against 65.33 dB for the slope (steps of
+2.5 mV either side, reltol 1e-7), and 70.64 against 70.34 dB at zero output.
+With selft=0 on the 64 pair units the two agree: 65.87 dB at +/-0.4 V and
+70.49 dB at zero output. These points come from one-off copies of the range
+deck of ``signoff sim signoff/laktrim.toml ac range --corner
+slow_cold,fast_hot --at vdd=3.0 --at temp=100 --samples 0`` at commit
+2669c01, the second copy with selft=0 on the units of the extracted pair.
+In the ac bench of that run the .ac gain at 1 kHz read 70.76 dB and the
+slope 70.57 dB, and at fast_hot 73.30 against 73.02 dB
+(``signoff sim signoff/laktrim.toml ac range --corner
+slow_cold,fast_hot,ss_fast_passives_cold --samples 0``, same commit).
+
+The ac bench now prints both, dc_gain_ac_db and dc_gain_slope_db, and
+dc_gain_db is the lower. The range bench reads every gain from the slope
+alone. The old range bench, which took a one-point .ac at each operating
+point with the inputs' common mode tied to the outputs', read 66.46 dB over
++/-0.4 V at ff_hot_low (``signoff sim
+signoff/crossings/laktrim_crossings.toml range --corner ff_hot_low
+--samples 0`` at commit 522b55c), and the new one reads 65.33 dB there.
+
+Output range at fast process, 3.0 V and 100 C
+---------------------------------------------
+
+With the gain from the DC slope and the inputs' common mode held 0.1 V
+above vcm, the output range row misses at fast process, 3.0 V and 100 C:
+65.33 dB over +/-0.4 V on the nominal circuit and 65.11 to 65.52 dB on six
+mismatch samples (``signoff sim signoff/laktrim.toml range --corner
+slow_cold,fast_hot --samples 6`` at commit 2669c01, default seed). The
+same run read 67.76 to 68.22 dB at slow process, 3.0 V and 100 C, 67.62 dB
+at fast_hot and 75.78 dB at slow_cold. The low output side limits, as the
+earlier note on slow transistors with fast HBTs found. Over the six draws
+the outputs' common mode at zero output sat up to 11.0 mV from vcm at slow
+process and 9.95 mV at fast process, against 1.0 and 0.5 mV on the nominal
+circuit, so the narrow CMFB error pair's spread takes part of the window.
+The row stands unmet at that corner.
+
+Integrator error from the input currents and the switches
+---------------------------------------------------------
+
+The integrator bench holds the code found by its own search and integrates
+zero input for eight periods. On the nominal circuit the error is the
+trimmed offset alone, 0.015 to 0.024 mV at every corner and at 3.0 V and
+100 C (``signoff sim signoff/laktrim.toml integrator`` with ``--corner
+tt,ss_fast_passives_cold --samples 0``, ``--corner slow_cold,fast_hot
+--samples 6`` and ``--corner slow_cold,fast_hot --at vdd=3.0 --at temp=100
+--samples 0``, commit d9fabb3). The trim bench at tt reads the same offset
+(0.0154 mV against 0.0165 mV from the integrator).
+
+Over six mismatch samples at 3.0 V and 100 C the error reached 1.09 mV at
+slow process and 1.15 mV at fast process, and two samples at slow process
+and three at fast process exceed 0.5 mV. The trim bench on the same draws
+at slow process (``signoff sim signoff/laktrim.toml trim --corner
+slow_cold --at vdd=3.0 --at temp=100 --samples 6`` at commit 2669c01, with
+the same codes) gave input offset currents of -11.8 to +9.3 nA, which is
+0.59 mV at most over 100 ns on Cs. The rest comes from the integrator's own
+switches. With their mismatch turned off (mm_ok=0 on the transmission
+gates of one-off copies of two sample decks), the error of sample 5 fell
+from 1.09 to 0.66 mV and that of sample 6 from -0.71 to -0.44 mV. The
+switches' charge is common mode only while the two sides match, and with
+the gain-2 stage's switch sizes their mismatch gave 0.28 and 0.44 mV on
+those draws, against the 0.1 mV that the error budget gives the switch
+charge. The row over mismatch samples stands unmet.
