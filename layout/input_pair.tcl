@@ -103,10 +103,13 @@ for {set column 0} {$column < 8} {incr column} {
     }
 }
 
-# dummies: collector, base and emitter shorted on Metal1 to the tie above
+# dummies: collector, base and emitter shorted on Metal1 and held on ce,
+# apart from the substrate. With every terminal on vss, each dummy met
+# singular matrices in its self-heating model whenever an operating point
+# started from the initial junction voltages.
 proc dummy {x y} {
     place npn13G2 $x $y
-    rect m1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 3.33}]
+    rect m1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
 }
 
 for {set column -1} {$column <= 8} {incr column} {
@@ -118,6 +121,30 @@ for {set column -1} {$column <= 8} {incr column} {
 for {set row 0} {$row < 8} {incr row} {
     dummy [column_x -1] [row_y $row]
     dummy [column_x 8] [row_y $row]
+}
+
+# dummy ring on ce: a Metal1 bar along the collectors of the top row and of
+# each end of the bottom row, one out from each side dummy, and a Metal2
+# rail down each side
+set ring_x [expr {[column_x 8] + 3.4}]
+proc ring_bar {row x1 x2} {
+    set y [row_y $row]
+    rect m1 $x1 [expr {$y + 1.01}] $x2 [expr {$y + 1.25}]
+}
+ring_bar 8 [expr {-$ring_x - 0.2}] [expr {$ring_x + 0.2}]
+ring_bar -1 [expr {-$ring_x - 0.2}] [expr {[column_x 1] + 0.925}]
+ring_bar -1 [expr {[column_x 6] - 0.925}] [expr {$ring_x + 0.2}]
+for {set row 0} {$row < 8} {incr row} {
+    ring_bar $row [expr {-$ring_x - 0.2}] [column_x -1]
+    ring_bar $row [column_x 8] [expr {$ring_x + 0.2}]
+}
+foreach x [list -$ring_x $ring_x] {
+    for {set row -1} {$row <= 8} {incr row} {
+        set y [expr {[row_y $row] + 1.13}]
+        square m1 $x $y 0.2
+        square m2 $x $y 0.2
+        square via1 $x $y 0.15
+    }
 }
 
 # diode-connected clamps, collector and base joined on Metal1 and each
@@ -192,6 +219,18 @@ foreach sign {-1 1} net {e1 e2} {
     to_bus $net $corridor [expr {$passive_y - 0.15}]
     pin $net m2 $terminal $passive_y
 }
+
+# the ring's rails come down beside the base resistors and join ce on a
+# Metal4 line across R_D
+foreach x [list -$ring_x $ring_x 0] {
+    square m3 $x $passive_y 0.2
+    square via2 $x $passive_y 0.15
+    square via3 $x $passive_y 0.15
+}
+foreach x [list -$ring_x $ring_x] {
+    rect m2 [expr {$x - 0.25}] [expr {$passive_y - 0.25}] [expr {$x + 0.25}] [expr {[row_y 8] + 1.38}]
+}
+rect m4 [expr {-$ring_x - 0.25}] [expr {$passive_y - 0.25}] [expr {$ring_x + 0.25}] [expr {$passive_y + 0.25}]
 
 # base resistors, inputs at the bottom
 foreach sign {-1 1} input {inp inn} net {b1 b2} {

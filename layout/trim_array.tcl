@@ -199,10 +199,15 @@ proc unit {x y side} {
     square via2 $e $y 0.15
 }
 
-# dummies: collector, base and emitter shorted on Metal1 to the tie above
-proc dummy {x y} {
+# dummies: collector, base and emitter shorted on Metal1, and held on a
+# bias net apart from the substrate, as in the input pair; the collector
+# bar runs out to a Metal1 to Metal3 stack at x_out
+proc dummy {x y {x_out ""}} {
     place npn13G2 $x $y
-    rect m1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 3.33}]
+    rect m1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
+    set sign [expr {$x_out < $x ? -1 : 1}]
+    rect m1 [expr {$x - $sign * 0.6}] [expr {$y + 1.01}] [expr {$x_out + $sign * 0.2}] [expr {$y + 1.25}]
+    stack $x_out [expr {$y + 1.13}]
 }
 
 # ring segments shared by neighbouring rows carry the substrate ties
@@ -256,8 +261,14 @@ set vb_taps {}
 set e1_taps {}
 set e2_taps {}
 set column 1
-dummy [expr {-5 * $trim_pitch}] $trim_y
-dummy [expr {5 * $trim_pitch}] $trim_y
+# the row's two dummies on vb
+foreach sign {-1 1} {
+    set x [expr {$sign * (5 * $trim_pitch + $rail_offset(c))}]
+    dummy [expr {$sign * 5 * $trim_pitch}] $trim_y $x
+    vertical m3 $x [expr {$trim_y + 1.13}] [expr {$vb_y - 0.25}]
+    square via3 $x $vb_y 0.15
+    lappend vb_taps $x
+}
 foreach {name chain collector fingers gates offset} $trim_devices {
     set x [expr {($column - 5) * $trim_pitch}]
     incr column
@@ -336,10 +347,15 @@ proc to_bus {net x y} {
     lappend ::bus_taps($net) $x
 }
 
+# dummy columns on vbw, each with a Metal3 rail down to the vbw bus
+set dummy_x [expr {7 * $widlar_pitch_x + $rail_offset(c)}]
+foreach x [list -$dummy_x $dummy_x] {
+    to_bus vbw $x [expr {[widlar_y 0] + 1.33}]
+}
 for {set row 0} {$row < 4} {incr row} {
     set y [widlar_y $row]
-    dummy [expr {-7 * $widlar_pitch_x}] $y
-    dummy [expr {7 * $widlar_pitch_x}] $y
+    dummy [expr {-7 * $widlar_pitch_x}] $y -$dummy_x
+    dummy [expr {7 * $widlar_pitch_x}] $y $dummy_x
     for {set column -6} {$column <= 6} {incr column} {
         set side [expr {"$row,$column" in $widlar_input ? "B" : "A"}]
         unit [expr {$column * $widlar_pitch_x}] $y $side
