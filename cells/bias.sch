@@ -158,9 +158,9 @@ C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CB1 model=cap_cmim w=25.77e-6 l=2
 C {devices/lab_pin.sym} 1600 970 0 1 {name=lcb1 lab=vgnc}
 C {devices/lab_pin.sym} 1600 1030 0 1 {name=lcb2 lab=vss}
 T {1 pF bypass: a 0.5 V output step kicked the cascode gates, whose 30 ns recovery spoiled the settling} 1560 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 500 0 0 {name=MPIB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 500 0 0 {name=MPIB l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 470 0 1 {name=l130 lab=vdd}
 C {devices/lab_pin.sym} 2080 500 0 0 {name=l131 lab=pw}
 C {devices/lab_pin.sym} 2120 530 0 1 {name=l132 lab=ibc}
 C {devices/lab_pin.sym} 2120 500 0 1 {name=l133 lab=vdd}
-T {x0.5: one MPM finger, I0, for the base current replica} 2060 545 0 0 0.2 0.2 {}
+T {x4: eight MPM fingers, 8 x I0, for the base current replicas} 2060 545 0 0 0.2 0.2 {}

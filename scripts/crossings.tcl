@@ -34,6 +34,11 @@ foreach corner $crossings seed {4001 4002 4003 4004 4005} {
         --corner $corner --samples 3 --seed $seed]
 }
 
+# the draws of seed 17 at ff_hot_low, one of which lost its operating point
+# in the trim search while the dummy HBTs sat on vss
+lappend jobs [list draws_ff_hot_low $crossing_config trim drift \
+    --corner ff_hot_low --samples 24 --seed 17]
+
 # CPU seconds of every ngspice process whose command line holds the folder
 proc sample_cpu {folder runs_name} {
     upvar 1 $runs_name runs
