@@ -23,6 +23,11 @@ while code < 64
 end
 let stair[0] = 0
 alter @vcode[pwl] = stair
+
+* trapezoidal integration for the stair: with gear, the run at tt stopped on
+* 'timestep too small' at the bias block's QCB 1.3 ns after the first code
+* step, with every node steady
+option method=trap
 tran 10n 6.4u
 * later operating points try Newton first and fall back to gmin stepping
 option noopiter=0
