@@ -244,8 +244,12 @@ leaves as it was. In a switched-capacitor stage the summing nodes have no
 DC path, so each phase the bias current shifts their common mode by about
 Ib x T / Cs: 5 mV at tt and 13 mV at slow, 3.0 V, 100 C over a 100 ns period
 on 2 pF. The stage restores it through Cs each phase. After power-up the
-cancellation takes 12 to 40 us to settle, and until then the bias current
-is up to the pair's full base current.
+cancellation settles to 1 % within 2.4 to 3.4 us of the start of the
+supply ramp at every corner and crossing (one-off decks of the core held
+in its calibrated state from power-up, commit 8097f8d), and until then the
+bias current is up to the pair's full base current. One microsecond after
+done each input's current lies within 0.005 % of its settled value at every
+corner (``signoff sim signoff/laktrim.toml system``, commit 8097f8d).
 
 Rejection. Referred to the input and over eight mismatch samples at each
 condition, the supply rejection at 1 kHz is 94 dB or more (94.4 dB at fast,

@@ -635,3 +635,154 @@ numerical noise of the bench, and the wider cascode adds output
 capacitance that the gain-2 stage pays for, so the case stays listed in
 signoff/pending with its figure. The sign-off rows at 3.0 V and 100 C
 (slow transistors with slow HBTs, fast with fast) are met.
+
+Input current still settling when calibration ends
+--------------------------------------------------
+
+The system bench now reads each input's current through a zero-volt source
+in series with the pin. With that bench (commit 8097f8d) on the circuit of
+commit 59705cb, 1 us after done each input drew 0.283 uA at tt against
+0.108 uA settled, 0.366 against 0.140 uA at slow_cold, 0.243 against
+0.097 uA at fast_hot and 0.138 against 0.053 uA at ss_fast_passives_cold,
+149 to 163 % above the settled value, so the first conversions saw nearly
+the pair's whole base current. A one-off deck of the
+core held in its calibrated state from power-up settled to 1 % of its final
+input current 61 us after the start of the supply ramp at
+ss_fast_passives_cold, where the fast HBT's beta is highest at 0 C.
+
+Two slews, both fed by the replica's own base current of 4 nA there, set
+that time. At power-up the replica's base comes up with the supply, so the
+follower MF is cut off while ibc must still rise about 0.5 V to its
+operating level, and it rises only as fast as the base current recharges
+CC, which took until 10 us. The sense node then fell 0.6 V across 164 um2
+of gate in MPS and MPO, which took 45 us more.
+
+The cancellation now has eight replica units at I0, fed by eight fingers of
+the master's mirror (MPIB, 8 x I0), with MD and MF eight times wider so the
+replica stack keeps its voltages, and a x5 mirror of one 4 um2 unit against
+five. That is still 40 units against the pair's 64, so the cancelled
+fraction stays near 62 %. CC stays at 40 fF: eight times the base current on
+it and 24 um2 of gate on the sense node settle the input current to 1 %
+within 2.4 to 3.4 us of the start of the supply ramp at every corner and
+crossing (one-off decks of the held core at tt, slow_cold, fast_hot,
+ss_fast_passives_cold, ss_hot_low, ff_hot_low and ff_slow_passives_hot,
+commit 8097f8d), 3.40 us at slow_cold being the longest. A 2 uA step into
+ibc in the same decks moved it monotonically, without overshoot, at
+ss_fast_passives_cold and ss_hot_low, the lowest and highest base currents,
+so the replica loop is at least critically damped. The replicas draw
+8 x I0 from vdd, 57 uA at ss_fast_passives_cold. By hand, the mirror's Vth
+spread moves the cancelled fraction by about 8 % sigma, against 7 % before,
+and the difference between the pins is still set by the two rppd resistors.
+
+The bench now also runs the held state's operating point in the same deck.
+After the transient the deck is reset with held = 1: the logic image becomes
+a d_genlut table that holds the eleven outputs read at done + 1 us, and every
+source takes its dc value. ngspice draws the mismatch in the order of the
+instances, which both passes share, so the operating point is that of the
+same part, and at all four corners, before the change and after it, the
+held state's closed-loop offset agrees with the transient's to within
+1 nV. At commit 8097f8d (``signoff sim signoff/laktrim.toml system`` at
+each corner) each input 1 us after done
+lies within 0.005 % of its settled value: 0.1082 uA at tt, 0.1400 uA at
+slow_cold, 0.0982 uA at fast_hot and 0.0534 uA at ss_fast_passives_cold.
+The rows input_current_at_done and input_current_settled_at_done hold these
+figures at every corner.
+
+Dummy HBTs on vss lost operating points
+---------------------------------------
+
+A trim search of 24 draws of seed 17 at ff_hot_low (``signoff sim
+signoff/crossings/laktrim_crossings.toml trim --corner ff_hot_low --samples
+24 --seed 17`` at commit 522b55c) lost one draw, sample 170004, at its third
+trial code. Newton, dynamic and true gmin stepping and source stepping all
+failed on singular matrices, the transient operating point stopped, and the
+search went on to code 23 and 1.69 mV. A one-off copy of that draw's deck
+stopped the same way. Every run of that job logged singular matrices, 1 to
+18 each, and every one of them named the internal nodes of one of the 42
+dummies (X36 to X67 of the pair, X230 to X239 of the trim array), never
+another device. Each dummy had its collector, base, emitter and substrate
+on vss, which the system bench and every bench built on trim_setup.inc
+(trim, drift and its span-end forms, degen, transfer, overload) hold with a
+zero-volt source.
+
+In an isolated deck of 42 npn13G2 units tied that way beside a resistor
+divider, 40 operating points that each started from Newton logged 80
+singular matrices at the units' internal nodes. The same units with selft=0
+logged none, and so did units with collector, base and emitter on the
+divider's node, about 1.5 V, and the substrate on vss. The self-heating
+model of a unit with every terminal on one node held by a source is what
+meets them, not its zero current alone, since the pair's clamps carry no
+current either and appear in none of those logs. When dynamic gmin stepping missed, the later methods met the same
+matrices and the point was lost.
+
+Both layout scripts now keep each dummy's collector, base and emitter
+shorted on Metal1 but take them to a bias net instead of the tie: ce for
+the pair's ring, vb for the two dummies of the trim row and vbw for the
+eight beside the Widlar cell. The substrate stays on vss, the common
+centroid and the dummy ring stay as drawn, and the sign-off's LVS still
+drops the shorted dummies, so the schematics are unchanged. A unit with
+only its collector on a bias net would put that net's voltage between its
+collector and emitter, which the VCE rows count, and ce reaches 2.9 V in an
+overload. The ring adds a Metal2 rail down each side of the pair and a
+Metal4 line to R_D's centre tap, and the dummies' collector-substrate
+capacitance, about 0.7 pF, to ce, a common-mode node. Both blocks are DRC
+clean and match their schematics (``signoff run signoff/input_pair.toml``
+and ``signoff/trim_array.toml`` at commit 59705cb).
+
+At commit 59705cb the same 24 draws ran through the trim and drift benches
+with no void draw and no singular matrix in any log (codes 26 to 37, worst
+offset 0.176 mV, worst drift 0.78 and 0.93 uV/C). At commit 8097f8d, with
+the cancellation's eight replicas, both jobs again ran every draw, and of
+their 50 logs one held a single singular matrix, at a pair dummy inside
+dynamic gmin stepping, which went on to complete. Across the 170 other
+runs made for that commit (trim at tt with 24 samples and at
+slow_cold and fast_hot with 12, drift with 8, and the system, gain2,
+startup, overload, ac, cmfb, noise, power, transfer and rejection benches)
+there was none. The tie therefore makes such a matrix rare rather than
+impossible. With one unit on vss in the isolated deck, the warnings
+vanished when the relative pivot threshold was 1e-6 instead of the default
+1e-3, so the matrix is badly scaled there rather than exactly singular. The
+threshold stays at its default. The job is now in ``make crossings`` as
+draws_ff_hot_low.
+
+Transfer stair stopped at QCB
+-----------------------------
+
+With the cancellation's eight replicas (commit 8097f8d) the transfer bench
+at tt stopped on 'timestep too small' at 101.3 ns, 1.3 ns after its first
+code step, with the trouble reported at the bias block's QCB (``signoff sim
+signoff/laktrim.toml transfer --corner tt,slow_cold,fast_hot``);
+slow_cold and fast_hot ran through. A one-off copy that saved the bias
+block and the cancellation showed every node steady at that point, and the
+same deck with the cancellation of commit 59705cb ran through, so the stop
+follows the netlist rather than any disturbance at QCB. The stair now runs
+with trapezoidal integration, as the whole-circuit deck does. A one-off copy
+with gear and a 2 ns maximum step also ran through with the same figures
+within 1 uV, but took 226 CPU seconds against 151. With trapezoidal
+integration (commit ae86a5d) the rows' runs, 4 samples and the nominal
+circuit at tt, slow_cold and fast_hot, all ran through at 124 CPU seconds
+a run, with the smallest span 8.18 mV (fast_hot, sample 1), mean steps
+0.266 to 0.272 mV and the largest step 0.308 mV.
+
+Whole-circuit CPU and the order of the replicas
+-----------------------------------------------
+
+With the eight replicas as first drawn, the system bench at tt took about a
+fifth more CPU than before: 479 against 396 seconds for copies of the run
+decks of commit 8097f8d and of the same bench on the circuit of commit
+59705cb, started together. Both runs took the same time points and Newton
+iterations within 1 % and spent the same time loading the devices. The
+difference lay in the sparse solver's factorisation, 169 against 106
+seconds, and the solver's pivot order, chosen from the first matrices of
+the run, follows the order of the netlist. Over the first 4 us, the same
+circuit with the replica instances moved to the end of the block factored
+in 14.3 instead of 31.9 seconds, and the old circuit with only the bench's
+two ammeters added in 12.1 instead of 19.7 seconds, while slow_cold,
+ss_fast_passives_cold and fast_hot factored at the same rate in either
+order. The replicas now come last in the schematic, which changes nothing
+but that order and the order of the mismatch draws inside the block, and
+the tt run took 362 CPU seconds against 432 for the old deck started with
+it. The bench's own operating point of the held state takes about 3 CPU
+seconds. On this machine, shared with other runs, one deck's CPU time varied
+from 355 to 432 seconds between runs, so only runs started together are
+compared.

@@ -29,7 +29,7 @@ telemetry ADC.
       | switch rail replica MR, QR            |   bias mirrors
       +---------------------------------------+
   neutralise: 14 fF outp->inp, outn->inn; 60 fF inp->c2, inn->c1
-  base_cancel: replica unit at I0, its base current x40, split to inp, inn
+  base_cancel: eight replica units at I0, base current x5, split to inp, inn
   outp/outn -> strongarm -> level_down -> laktrim_cal (SAR at vddd)
   laktrim_cal -> level_up (vdd) -> cal, amp_rst, strobe
   laktrim_cal -> level_up (switch rail) -> code and half step
