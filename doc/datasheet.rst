@@ -248,7 +248,7 @@ cancellation settles to 1 % within 2.4 to 3.4 us of the start of the
 supply ramp at every corner and crossing (one-off decks of the core held
 in its calibrated state from power-up, commit 8097f8d), and until then the
 bias current is up to the pair's full base current. One microsecond after
-done each input's current lies within 0.005 % of its settled value at every
+done each input's current lies within 0.01 % of its settled value at every
 corner (``signoff sim signoff/laktrim.toml system``, commit 8097f8d).
 
 Rejection. Referred to the input and over eight mismatch samples at each

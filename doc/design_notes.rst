@@ -645,10 +645,10 @@ commit 59705cb, 1 us after done each input drew 0.283 uA at tt against
 0.108 uA settled, 0.366 against 0.140 uA at slow_cold, 0.243 against
 0.097 uA at fast_hot and 0.138 against 0.053 uA at ss_fast_passives_cold,
 149 to 163 % above the settled value, so the first conversions saw nearly
-the pair's whole base current. A one-off deck of the
-core held in its calibrated state from power-up settled to 1 % of its final
-input current 61 us after the start of the supply ramp at
-ss_fast_passives_cold, where the fast HBT's beta is highest at 0 C.
+the pair's whole base current. A one-off deck of the core held in its
+calibrated state from power-up settled to 1 % of its final input current
+61 us after the start of the supply ramp at ss_fast_passives_cold, where
+the fast HBT's beta is highest at 0 C.
 
 Two slews, both fed by the replica's own base current of 4 nA there, set
 that time. At power-up the replica's base comes up with the supply, so the
@@ -679,14 +679,15 @@ After the transient the deck is reset with held = 1: the logic image becomes
 a d_genlut table that holds the eleven outputs read at done + 1 us, and every
 source takes its dc value. ngspice draws the mismatch in the order of the
 instances, which both passes share, so the operating point is that of the
-same part, and at all four corners, before the change and after it, the
+same part. At all four corners, before the change and after it, and on
+three mismatch samples at tt whose offsets run from 0.058 to 0.145 mV, the
 held state's closed-loop offset agrees with the transient's to within
 1 nV. At commit 8097f8d (``signoff sim signoff/laktrim.toml system`` at
-each corner) each input 1 us after done
-lies within 0.005 % of its settled value: 0.1082 uA at tt, 0.1400 uA at
-slow_cold, 0.0982 uA at fast_hot and 0.0534 uA at ss_fast_passives_cold.
-The rows input_current_at_done and input_current_settled_at_done hold these
-figures at every corner.
+each corner) each input 1 us after done lies within 0.01 % of its settled
+value, 0.1082 uA at tt, 0.1400 uA at slow_cold, 0.0982 uA at fast_hot and
+0.0534 uA at ss_fast_passives_cold, and commit b33d0c1 gives the same
+figures. The rows input_current_at_done and input_current_settled_at_done
+hold them at every corner.
 
 Dummy HBTs on vss lost operating points
 ---------------------------------------
@@ -782,7 +783,8 @@ ss_fast_passives_cold and fast_hot factored at the same rate in either
 order. The replicas now come last in the schematic, which changes nothing
 but that order and the order of the mismatch draws inside the block, and
 the tt run took 362 CPU seconds against 432 for the old deck started with
-it. The bench's own operating point of the held state takes about 3 CPU
+it (``signoff sim signoff/laktrim.toml system --corner tt`` at commit
+b33d0c1). The bench's own operating point of the held state takes about 3 CPU
 seconds. On this machine, shared with other runs, one deck's CPU time varied
 from 355 to 432 seconds between runs, so only runs started together are
 compared.
