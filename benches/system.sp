@@ -65,10 +65,6 @@ sfn outp fb_n loop 0 loop_switch
 rfp fb_p pin_p 1k
 rfn fb_n pin_n 1k
 
-* input currents, positive into the pin
-vpinp pin_p inp 0
-vpinn pin_n inn 0
-
 * overload drive: +/-0.5 V held for 1 us, then fast steps across the
 * supply with the other input low
 vovp ovp_src 0 pwl(0 2.0 11.6u 2.0 11.61u 2.5 12.6u 2.5 12.61u 2.8 12.9u 2.8 12.91u 1.5
@@ -79,6 +75,13 @@ sovp ovp_src ovp ovl 0 loop_switch
 sovn ovn_src ovn ovl 0 loop_switch
 rovp ovp pin_p 1k
 rovn ovn pin_n 1k
+
+* input currents, positive into the pin. Placed last, these two lines keep
+* the sparse solver's pivot order at tt; where they first stood, beside the
+* feedback resistors, factorisation took twice as long and the run about a
+* fifth more CPU.
+vpinp pin_p inp 0
+vpinn pin_n inn 0
 
 .save v(clk) v(rst_n) v(done) v(inp) v(inn) v(outp) v(outn) v(vddd)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

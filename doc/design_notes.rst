@@ -765,26 +765,32 @@ circuit at tt, slow_cold and fast_hot, all ran through at 124 CPU seconds
 a run, with the smallest span 8.18 mV (fast_hot, sample 1), mean steps
 0.266 to 0.272 mV and the largest step 0.308 mV.
 
-Whole-circuit CPU and the order of the replicas
------------------------------------------------
+Whole-circuit CPU and the order of the netlist
+----------------------------------------------
 
-With the eight replicas as first drawn, the system bench at tt took about a
-fifth more CPU than before: 479 against 396 seconds for copies of the run
-decks of commit 8097f8d and of the same bench on the circuit of commit
-59705cb, started together. Both runs took the same time points and Newton
+With the eight replicas, the system bench at tt first took about a fifth
+more CPU than before: 479 against 396 seconds for copies of the run decks
+of commit 8097f8d and of the same bench on the circuit of commit 59705cb,
+started together. Both runs took the same time points and Newton
 iterations within 1 % and spent the same time loading the devices. The
 difference lay in the sparse solver's factorisation, 169 against 106
 seconds, and the solver's pivot order, chosen from the first matrices of
-the run, follows the order of the netlist. Over the first 4 us, the same
-circuit with the replica instances moved to the end of the block factored
-in 14.3 instead of 31.9 seconds, and the old circuit with only the bench's
-two ammeters added in 12.1 instead of 19.7 seconds, while slow_cold,
+the run, follows the order of the netlist. Over the first 4 us, the old
+circuit with only the bench's two ammeters added factored in 12.1 instead
+of 19.7 seconds, and the new circuit with the replica instances moved to
+the end of the block in 14.3 instead of 31.9 seconds, while slow_cold,
 ss_fast_passives_cold and fast_hot factored at the same rate in either
-order. The replicas now come last in the schematic, which changes nothing
-but that order and the order of the mismatch draws inside the block, and
-the tt run took 362 CPU seconds against 432 for the old deck started with
-it (``signoff sim signoff/laktrim.toml system --corner tt`` at commit
-b33d0c1). The bench's own operating point of the held state takes about 3 CPU
-seconds. On this machine, shared with other runs, one deck's CPU time varied
-from 355 to 432 seconds between runs, so only runs started together are
-compared.
+order.
+
+Moving the replicas within the block (commit b33d0c1) also moved the pivot
+order of the model bench's swing deck at fast_hot, which then logged a
+singular matrix in its second operating point, at the substrate nodes of
+two pair units on the side that the deck cuts off. The bench counts that as
+a failed run. The five positions tried from after CC to the end of the
+block all gave that warning there, and the first, right after MD, gave
+none, so the block keeps that order. The bench's two ammeters now stand last in the deck instead,
+which gives the tt run the faster pivot order (11.7 instead of 29.8 seconds
+of factorisation over the first 4 us) and leaves the other corners' rate as
+it was. The held state's operating point takes about 3 CPU seconds. On
+this machine, shared with other runs, one deck's CPU time varied from 355
+to 432 seconds between runs, so only runs started together are compared.
