@@ -14,8 +14,8 @@ iref 0 iref 20u
 xbias vdd 0 iref ce vgnc vbpc vsw nct vb vbw wc ibc bias
 xpair c1 c2 inp inn e1 e2 ce 0 input_pair
 xtrim e1 e2 vb vsw vbw wc 0 0 vsw 0 vsw 0 vsw 0 vsw 0 vsw vsw 0 vsw 0 trim_array
-xload vdd 0 outp outn c1 c2 vgnc vbpc vcmfb_load iref cascode_load
-xcmfb vdd 0 outp outn vcm vcmfb_drive vbpc nct cmfb
+xload vdd 0 outp outn c1 c2 vgnc vbpc vcmfb_load iref vbpl cascode_load
+xcmfb vdd 0 outp outn vcm vcmfb_drive vbpc nct vbpl cmfb
 xneut outp outn inp inn c1 c2 neutralise
 xbc vdd 0 ibc inp inn base_cancel
 xinsw vdd 0 inp inn vcm 0 vdd input_switch

@@ -29,5 +29,9 @@ echo "input_current_ua = $&input_current_ua"
 echo "input_current_p_ua = $&input_current_p_ua"
 echo "input_current_n_ua = $&input_current_n_ua"
 echo "input_offset_current_na = $&input_offset_current_na"
+
+* outputs' common mode against vcm
+let output_cm_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+echo "output_cm_mv = $&output_cm_mv"
 .endc
 .end

@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
 T {20 uA: follower plus shift branch} 860 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNCT l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNCT l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=nct}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=nct}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-T {diode for the CMFB tail, same size as the tail} 1160 45 0 0 0.2 0.2 {}
+T {diode for the CMFB tail and the loads' quiet line, half the tail} 1160 45 0 0 0.2 0.2 {}
 T {PMOS reference and sources} 0 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MPB0 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 lab=vdd}
@@ -104,12 +104,12 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l58 lab=pw}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l59 lab=vb}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l60 lab=vdd}
 T {x16: trim master current, 32 x I0, into the master diode at vb, so it keeps about 1.5 V at 3.0 V} 1160 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPCT l=2u w=81.4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPCT l=2u w=81.8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l62 lab=pw}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l63 lab=nct}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l64 lab=vdd}
-T {x4.07: CMFB tail equal to two load replicas at balance, set by simulation} 1460 545 0 0 0.2 0.2 {}
+T {x4.09: into MNCT, half the CMFB tail, which then equals the two load replicas at balance; set by simulation} 1460 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=QCB model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l101 lab=ncb}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l102 lab=ncb}

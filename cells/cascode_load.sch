@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {telescopic cascode above the pair, keep-alive sinks and output compensation} 0 -300 0 0 0.3 0.3 {}
+T {telescopic cascode above the pair, keep-alive sinks and output compensation} 0 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -190 0 0 {name=p3 lab=outp}
@@ -15,18 +15,31 @@ C {devices/ipin.sym} -400 -70 0 0 {name=p7 lab=vgnc}
 C {devices/ipin.sym} -400 -40 0 0 {name=p8 lab=vbpc}
 C {devices/ipin.sym} -400 -10 0 0 {name=p9 lab=vcmfb}
 C {devices/ipin.sym} -400 20 0 0 {name=p10 lab=nb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPL1 l=0.6u w=90u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/ipin.sym} -400 50 0 0 {name=p11 lab=vbpl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPL1 l=0.6u w=13.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vcmfb}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=p1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {load, 225 uA near 0.3 V overdrive, 54 um2 keeps its offset share near 0.2 mV} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MPL2 l=0.6u w=90u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load part on vcmfb, about 15 % of the current: short, so the CMFB's node stays light} -40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MPL2 l=0.6u w=13.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=vcmfb}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=p2}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
 T {same as MPL1} 460 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MPLQ1 l=3u w=382.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l46 lab=vbpl}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l47 lab=p1}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l48 lab=vdd}
+T {load part on the quiet line, the other 85 %: 3 um long and 1150 um2, since the pins' current difference is this pair's mismatch over beta} -40 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=MPLQ2 l=3u w=382.5u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 480 -250 0 0 {name=l50 lab=vbpl}
+C {devices/lab_pin.sym} 520 -220 0 1 {name=l51 lab=p2}
+C {devices/lab_pin.sym} 520 -250 0 1 {name=l52 lab=vdd}
+T {same as MPLQ1} 460 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MPC1 l=0.4u w=60u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l9 lab=p1}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=vbpc}

@@ -8,8 +8,8 @@
 xbias vdd vss iref ce vgnc vbpc vsw nct vb vbw wc ibc bias
 xpair c1 c2 inp inn e1 e2 ce vss input_pair
 xtrim e1 e2 vb vsw vbw wc vss t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb trim_array
-xload vdd vss outp outn c1 c2 vgnc vbpc vcmfb iref cascode_load
-xcmfb vdd vss outp outn vcm vcmfb vbpc nct cmfb
+xload vdd vss outp outn c1 c2 vgnc vbpc vcmfb iref vbpl cascode_load
+xcmfb vdd vss outp outn vcm vcmfb vbpc nct vbpl cmfb
 xneut outp outn inp inn c1 c2 neutralise
 xbc vdd vss ibc inp inn base_cancel
 
