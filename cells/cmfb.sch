@@ -30,13 +30,13 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CS2 model=cap_cmim w=8e-6 l=8e-6 m=1 
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l8 lab=cms}
 T {same as CS1} 860 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=ME1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=ME1 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l9 lab=ea}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=cms}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 lab=et}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {error pair, 40 um: its offset sets the outputs' common-mode spread} -40 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=ME2 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {error pair, 40 um: its offset sets the outputs' common-mode spread. One finger, since with four the common-mode loop bench lost its operating point at some supplies near 3.0 V and 100 C} -40 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=ME2 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l13 lab=vcmfb}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l15 lab=et}
