@@ -635,3 +635,205 @@ numerical noise of the bench, and the wider cascode adds output
 capacitance that the gain-2 stage pays for, so the case stays listed in
 signoff/pending with its figure. The sign-off rows at 3.0 V and 100 C
 (slow transistors with slow HBTs, fast with fast) are met.
+
+Input offset current from the PMOS loads
+----------------------------------------
+
+After the search the trim balances the outputs, so each pair collector
+carries its own load's current, and the two base currents differ by the
+loads' current mismatch over beta. In an integrator that difference is an
+error of dIb x T / Cs each period (50 kohm times dIb at 100 ns and 2 pF).
+The trim bench prints it in the held state as input_offset_current_na.
+
+The cause was confirmed on the project's own draws at slow transistors and
+passives, 3.0 V and 100 C (``signoff sim
+signoff/crossings/laktrim_crossings.toml trim --corner ss_hot_low --samples
+12 --seed 6001 -j 2`` at commit 522b55c). One-off copies of those twelve
+decks then ran with one model group's mismatch section replaced by its
+plain section in the header (cornerMOShv.lib mos_ss_mismatch by mos_ss,
+cornerHBT.lib hbt_wcs_mismatch by hbt_wcs, cornerRES.lib res_wcs_mismatch by
+res_wcs). The other groups' draws move when one group is plain, so the rows
+compare spreads, not draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - draws at ss_hot_low
+     - sigma
+     - range
+   * - every group, 12 draws, seed 6001
+     - 2.87 nA
+     - -8.19 to +0.77 nA
+   * - hv MOS plain
+     - 0.68 nA
+     - -1.44 to +0.85 nA
+   * - HBT plain
+     - 8.15 nA
+     - -12.5 to +15.9 nA
+   * - resistors plain
+     - 9.24 nA
+     - -12.6 to +10.7 nA
+   * - every group, 24 draws, seed 6002
+     - 6.87 nA
+     - -10.5 to +15.7 nA
+
+Only the hv MOS group moves the spread, and the loads carry almost all of
+it. The twelve draws of seed 6001 happen to be narrow. The runs with the
+HBTs or the resistors plain draw the MOS anew and give 8 to 9 nA, as do 24
+draws of seed 6002 (the last row, same command with ``--samples 24 --seed
+6002``). By hand the kit draws every hv PMOS length with a sigma of 3 nm
+whatever the device's size, and its threshold with 4.5 mV um over the root
+of the gate area. At 0.6 um and 0.27 V of overdrive (gm/I near 6 /V) that
+is 0.5 % and 0.36 % of the current, 0.62 % a load, 1.9 uA between the two
+loads at 211 uA, and 6.5 nA at the slow HBT's beta of 285. Width does not
+reduce the length term, so the fix needs length as well as area.
+
+Loads split between vcmfb and a quiet line
+------------------------------------------
+
+Each load is now two devices in parallel into its cascode's source. MPL
+(13.5 um by 0.6 um) carries about 15 % of the current with its gate on
+vcmfb. MPLQ (382.5 um by 3 um, 1150 um2) carries the other 85 % with its
+gate on vbpl, a line from the diode MPQ that MNQ feeds from nct, the same
+mirror of the trim master that feeds the CMFB tail, so the fixed part
+follows the pair's tail as MT does. Nothing closes a loop through vbpl,
+and the fixed parts' gates hold about 7 pF on it. By hand a load's current
+error falls to about 0.19 % (0.6 um length and 8 um2 in the small part,
+3 um and 1150 um2 in the large one), a third of the old figure.
+
+The CMFB's replica is a quarter of one load in both parts: MPE2 is one
+finger of MPL, MPEQ2 four of MPLQ's sixteen fingers on vbpl, and MPCE2 a
+quarter of MPC. The replica's current is then an eighth of the two loads'
+whatever vbpl sets, and an error of the quiet line only moves the split
+between the parts. A replica of the vcmfb part alone would have turned a
+1 % error of the quiet line into about 6 % of the replica's current, about
+10 mV at the outputs. The part on vcmfb carried 13.8 to 16.2 % of the load
+current over the corners and crossings. With only the short parts on it,
+vcmfb carries about 50 fF of gate instead of 340 fF, so the 40 um error
+pair fits (next section). The tail MT is twice MNCT, about 105 uA, and MPCT
+(81.8 um, from 81.4 um) centres the outputs' common mode over the corners.
+The search-idle power rises from 2.83 to 3.16 mW at tt.
+
+Figures over mismatch from the trim bench in the held state (``signoff
+sim signoff/crossings/laktrim_crossings.toml trim --corner
+ss_hot_low,ff_hot_low --samples 24 --seed 6002 -j 2`` and ``signoff sim
+signoff/laktrim.toml trim --corner
+tt,slow_cold,fast_hot,ss_fast_passives_cold --samples 8 --seed 6002 -j 2``),
+before at commit 522b55c and after at commit d7a6dc9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - draws
+     - input offset current before
+     - after
+   * - ss_hot_low
+     - 24
+     - sigma 6.87 nA, -10.5 to +15.7 nA
+     - sigma 2.13 nA, -3.65 to +4.20 nA
+   * - ff_hot_low
+     - 24
+     - sigma 2.81 nA, -4.54 to +6.61 nA
+     - sigma 0.86 nA, -1.29 to +1.60 nA
+   * - tt
+     - 8
+     - sigma 4.06 nA, -4.86 to +7.10 nA
+     - sigma 1.08 nA, -1.17 to +1.87 nA
+   * - slow_cold
+     - 8
+     - sigma 4.95 nA, -5.75 to +8.73 nA
+     - sigma 1.41 nA, -1.51 to +2.46 nA
+   * - fast_hot
+     - 8
+     - sigma 3.77 nA, -4.53 to +6.65 nA
+     - sigma 0.90 nA, -0.97 to +1.59 nA
+   * - ss_fast_passives_cold
+     - 8
+     - sigma 1.74 nA, -2.14 to +3.04 nA
+     - sigma 0.53 nA, -0.56 to +0.76 nA
+
+The worst draw at ss_hot_low, 4.2 nA, is 0.21 mV over a 100 ns period on
+2 pF. The long fixed parts also raise the output resistance, so the DC gain
+rises by 2.4 to 4.5 dB (80.4 dB at tt, 75.7 dB at fast_hot, ``signoff sim
+signoff/laktrim.toml ac``). The gain-2 error moves up by 0.02 to 0.04 % with
+the smaller finite-gain term, to +0.92 % at ss_fast_passives_cold.
+
+Outputs' common mode spread over mismatch
+-----------------------------------------
+
+The CMFB error pair had been narrowed from 40 to 10 um for the common-mode
+loop's margin at 1 pF of compensation, and the outputs' common mode then
+spread over mismatch with a sigma of 4 to 5.6 mV and reached 15.7 mV off
+vcm. Whatever current error the loop is left with at the error pair (the
+tail against the replica, the replica against the loads) appears at the
+outputs divided by the pair's gm, and the pair's own offset adds to it.
+The error pair is 40 um again (ME1, ME2, 1 um long). The tail MT and its
+diode MNCT are 4 um long and twice as wide as before (40 and 20 um), and the
+replica follows both parts of the loads (previous section). The split load
+keeps the loop's margin: the node vcmfb carries about a seventh of its
+former gate capacitance. The trim bench now prints the outputs' common mode
+against vcm in the held state (output_cm_mv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - draws
+     - outputs' common mode before
+     - after
+   * - ss_hot_low
+     - 24
+     - sigma 5.46 mV, -8.4 to +15.7 mV
+     - sigma 2.75 mV, -2.7 to +6.9 mV
+   * - ff_hot_low
+     - 24
+     - sigma 5.63 mV, -9.7 to +15.3 mV
+     - sigma 2.80 mV, -4.2 to +5.4 mV
+   * - tt
+     - 8
+     - sigma 4.12 mV, -10.3 to +2.7 mV
+     - sigma 2.76 mV, -4.7 to +3.7 mV
+   * - slow_cold
+     - 8
+     - sigma 3.98 mV, -10.9 to +2.1 mV
+     - sigma 2.73 mV, -4.8 to +3.5 mV
+   * - fast_hot
+     - 8
+     - sigma 4.48 mV, -9.2 to +4.9 mV
+     - sigma 2.84 mV, -4.1 to +4.5 mV
+   * - ss_fast_passives_cold
+     - 8
+     - sigma 4.15 mV, -12.6 to +0.6 mV
+     - sigma 2.80 mV, -6.0 to +2.6 mV
+
+These come from the runs of the previous section's table. Without mismatch
+the common mode sits between -0.86 and +2.42 mV (before, -3.46 to +0.61 mV).
+The common-mode loop keeps 65.1 to 68.1 degrees of margin at a crossover of
+16.8 to 20.6 MHz at every corner, at 3.0 V and 100 C and at the crossings
+(before 58.3 to 62.0 degrees at 19.4 to 24.9 MHz; ``signoff sim
+signoff/laktrim.toml cmfb`` and ``signoff sim
+signoff/crossings/laktrim_crossings.toml cmfb --corner
+ss_hot_low,ff_hot_low,ff_slow_passives_hot`` at commit d7a6dc9).
+
+Common-mode loop bench lost its operating point with a four-finger error pair
+-----------------------------------------------------------------------------
+
+With the 40 um error pair drawn in four fingers, the cmfb bench at slow
+process, 3.0 V and 100 C found no operating point (``signoff sim
+signoff/laktrim.toml cmfb --corner slow_cold --at vdd=3.0 --at temp=100`` at
+commit 20d2614). Newton, dynamic and true gmin stepping and source stepping
+failed, and the transient operating point stopped at the bias block's QCB.
+One-off copies of that deck at supplies 1 mV apart from 2.995 to 3.005 V
+failed at 2 of the other 10 points, where the deck of commit 522b55c
+converged at all ten. The finger count changes only the junction areas. At
+the three failing supplies the deck converged with the pair in one finger,
+or 20 um wide in two fingers, and at 3.0 V it converged with the quiet
+line's sink 0.6 % wider, so this is the fragile stepping path of
+'Common-mode loop bench lost its operating point' and not a fault of the
+circuit. With ME1 and ME2 in one finger each, one-off copies of the cmfb
+deck converged at all 77 points tried, 11 supplies 1 mV apart around each
+of tt, slow_cold, fast_hot, ss_fast_passives_cold, ss_hot_low, ff_hot_low
+and ff_slow_passives_hot (commit d7a6dc9). This is a choice made on those
+runs, and a stepping path that meets the same stop elsewhere is not
+excluded by them.
