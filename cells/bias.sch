@@ -133,7 +133,7 @@ C {sg13g2_pr/rppd.sym} 600 1250 0 0 {name=RT w=0.5e-6 l=67.8e-6 model=rppd body=
 C {devices/lab_pin.sym} 600 1220 0 1 {name=l113 lab=lsh}
 C {devices/lab_pin.sym} 600 1280 0 1 {name=l114 lab=lsj}
 T {35 kohm at 10 uA: 0.35 V of pair VCE} 560 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MRB l=0.45u w=16.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1250 0 0 {name=MRB l=0.45u w=13.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 1 {name=l115 lab=vgnc}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l116 lab=vgnc}
 C {devices/lab_pin.sym} 920 1280 0 1 {name=l117 lab=lsh}

@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 480 250 0 0 {name=l14 lab=vbpc}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l16 lab=vdd}
 T {same as MPC1} 460 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MNC1 l=0.45u w=330u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MNC1 l=0.45u w=260u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l17 lab=outn}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l18 lab=vgnc}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l19 lab=c1}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l20 lab=vss}
 T {wide: at the low end of the swing, hot, it runs in triode and the pair alone sets the output resistance} -40 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 500 0 0 {name=MNC2 l=0.45u w=330u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 500 0 0 {name=MNC2 l=0.45u w=260u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 470 0 1 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l22 lab=vgnc}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l23 lab=c2}
