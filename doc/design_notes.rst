@@ -837,3 +837,71 @@ of tt, slow_cold, fast_hot, ss_fast_passives_cold, ss_hot_low, ff_hot_low
 and ff_slow_passives_hot (commit d7a6dc9). This is a choice made on those
 runs, and a stepping path that meets the same stop elsewhere is not
 excluded by them.
+
+Output window at 3.0 V and 100 C by the slope of the DC transfer
+----------------------------------------------------------------
+
+Until the range bench reads its gains from DC operating points, the window
+was checked with a one-off deck made from the ac bench's run at each
+condition, outside the project. The inputs' common mode is held at 1.9, 2.0
+and 2.1 V against ground (vcm is 2.0 V) through 1 kohm a side. A closed
+differential loop finds the input that puts the differential output at the
+target, and the loop is then opened and the input stepped 5 mV / A either
+side of it, so the gain is the output's change over an exact input step.
+The two open-loop points run with reltol 1e-7 in that deck only. The
+figure is the gain at +0.4 V and +0.5 V of differential output with the
+inputs at 2.1 V, the worst of the three common modes. The nominal circuit is
+symmetric, so the negative side was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 3.0 V, 100 C
+     - 522b55c, 0.4 V
+     - 0.5 V
+     - split loads (d7a6dc9), 0.4 V
+     - 0.5 V
+     - and 260 um cascodes (b53c77f), 0.4 V
+     - 0.5 V
+   * - fast transistors, passives and HBTs
+     - 64.88 dB
+     - 60.43 dB
+     - 67.00 dB
+     - 62.02 dB
+     - 67.18 dB
+     - 62.30 dB
+   * - slow transistors, passives and HBTs
+     - 67.36 dB
+     - 62.66 dB
+     - 69.94 dB
+     - 64.53 dB
+     - 70.11 dB
+     - 64.84 dB
+   * - slow transistors with fast passives and HBTs
+     - 63.87 dB
+     - 58.79 dB
+     - 65.92 dB
+     - 60.32 dB
+     - 66.26 dB
+     - 60.79 dB
+
+With the inputs at 2.0 V the gain at 0.4 V reads 71.4, 74.2 and 70.0 dB on
+the last column. The long fixed parts of the loads raise the PMOS side's
+output resistance, which at the low edge of the window is in parallel with
+the pair's own, so most of the gain came with the split. Three attempts on
+the NMOS cascodes followed, each in that deck at the third condition with
+their bias replica MRB scaled with them: 330 um gave 66.69 dB (66.64 dB
+with MRB left at 11.2 um), 440 um 66.85 dB, and 260 um 66.26 dB. Each
+cascode's capacitance at the pair's collector costs the main loop's phase
+margin at ss_fast_passives_cold, 62.18 degrees at 220 um, 62.03 at 260 um and
+61.76 at 330 um, against a design target of 62 (one-off copies of the ac
+deck), so the cascodes are 260 um and MRB 13.2 um. The gain-2 stage's
+error band moves by less than 0.04 % with them.
+
+A 330 um cascode drawn in 48 fingers lost the common-mode loop bench's
+operating point at fast_hot and at slow process, 3.0 V and 100 C, in the
+way of the previous section's four-finger error pair; in 32 fingers, as
+before, it converged. With the final cells the cmfb deck converged at 75 of
+77 supplies 1 mV apart around the seven conditions and at every condition's
+own supply, where the cells of commit 522b55c converged at 75 of 77 too
+(one-off copies at commit b53c77f and 522b55c).
