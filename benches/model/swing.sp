@@ -30,34 +30,45 @@ xdut vdd vddd 0 inp inn outp outn vcm iref
 * harder drive saturates the low side's input device further, and its base
 * current then drags both clip levels away from the output stage's own.
 vicm icm 0 2.0
-vinp inp icm 0.05
-vinn icm inn 0.05
+vinp inp icm 0
+einn icm inn_drive inp icm 1
+vamn inn_drive inn 0
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-op
-let middle = (v(outp) + v(outn)) / 2
-let half = abs(v(outp) - v(outn)) / 2
+* Each side is walked out from balance in 5 mV steps. An operating point
+* found from scratch with one side of the pair cut off met a singular
+* matrix at a cut-off unit at fast_hot.
+dc vinp 0 0.05 0.005
+let last = length(v(outp)) - 1
+let vop = v(outp)
+let von = v(outn)
+let middle = (vop[last] + von[last]) / 2
+let half = abs(vop[last] - von[last]) / 2
 let high_p = middle + half
 let low_p = middle - half
 set high_p = "$&high_p"
 set low_p = "$&low_p"
-let input_p = 1e6 * abs(i(vinp))
+let iin = i(vinp)
+let input_p = 1e6 * abs(iin[last])
 set input_p = "$&input_p"
 
-alter vinp dc = -0.05
-alter vinn dc = -0.05
-op
-let middle = (v(outp) + v(outn)) / 2
-let half = abs(v(outp) - v(outn)) / 2
+dc vinp 0 -0.05 -0.005
+let last = length(v(outp)) - 1
+let vop = v(outp)
+let von = v(outn)
+let middle = (vop[last] + von[last]) / 2
+let half = abs(vop[last] - von[last]) / 2
 let high_n = middle + half
 let low_n = middle - half
-let input_n = 1e6 * abs(i(vinn))
+let iin = i(vamn)
+let input_n = 1e6 * abs(iin[last])
 
 * the clip nearer vcm bounds the model's swing on both sides
 let swing_low = max($low_p, low_n)
-let swing_top = v(vdd) - min($high_p, high_n)
+let supply = v(vdd)
+let swing_top = supply[last] - min($high_p, high_n)
 echo "param_check clips $low_p $&low_n $high_p $&high_n"
 echo "param_check input_ua $input_p $&input_n"
 echo "param swing_low $&swing_low"
