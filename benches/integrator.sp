@@ -40,11 +40,21 @@ xdec_load dec_buf decision vddd 0 sg13g2_buf_1
 xdut vdd vddd 0 inp inn outp outn vcm iref
 + cal amp_rst strobe t0 t1 t2 t3 t4 t5 half decision laktrim_core
 
-* transmission gate
+* transmission gates: the gain-2 stage's size on the input and bottom
+* plates and across Cf
 .subckt tgate a b on onb vdd vss
 xn a on b vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 xp a onb b vdd sg13_hv_pmos w=80u l=0.4u ng=8 m=1
 .ends tgate
+
+* Cs's top-plate switches put their channel charge on the summing node
+* every period, and the two sides' mismatch of it is integrated. A tenth of
+* the area keeps it near the switch charge's 0.1 mV of the error budget;
+* about 1.5 kohm on with 2 pF still settles in a few ns.
+.subckt tgate_top a b on onb vdd vss
+xn a on b vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xp a onb b vdd sg13_hv_pmos w=8u l=0.4u ng=1 m=1
+.ends tgate_top
 
 * non-overlapping phases of the 10 MHz clock, phi1e opening ahead of phi1
 vphi1 phi1_src 0 pulse({vdd} 0 46n 0.3n 0.3n 52.2n 100n)
@@ -78,14 +88,14 @@ ran an_src an 50
 * sampling: Cs between the input and vcm, the vcm side opening first
 xs_ap ap bp phi1 phi1b vdd 0 tgate
 xs_an an bn phi1 phi1b vdd 0 tgate
-xs_tp tp vcm phi1e phi1eb vdd 0 tgate
-xs_tn tn vcm phi1e phi1eb vdd 0 tgate
+xs_tp tp vcm phi1e phi1eb vdd 0 tgate_top
+xs_tn tn vcm phi1e phi1eb vdd 0 tgate_top
 
 * integration: Cs between vcm and the summing node
 xi_bp bp vcm phi2 phi2b vdd 0 tgate
 xi_bn bn vcm phi2 phi2b vdd 0 tgate
-xi_tp tp inn phi2 phi2b vdd 0 tgate
-xi_tn tn inp phi2 phi2b vdd 0 tgate
+xi_tp tp inn phi2 phi2b vdd 0 tgate_top
+xi_tn tn inp phi2 phi2b vdd 0 tgate_top
 
 * reset across Cf
 xr_p inn outp reset resetb vdd 0 tgate
