@@ -48,13 +48,13 @@ xp a onb b vdd sg13_hv_pmos w=80u l=0.4u ng=8 m=1
 .ends tgate
 
 * Cs's top-plate switches put their channel charge on the summing node
-* every period, and the two sides' mismatch of it is integrated. A tenth of
-* the area keeps it near the switch charge's 0.1 mV of the error budget;
-* about 1.5 kohm on with 2 pF still settles in a few ns.
-.subckt tgate_top a b on onb vdd vss
-xn a on b vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* every period, and the two sides' mismatch of it is integrated. At vcm an
+* NMOS has 1 V of drive at 3.0 V and adds charge more than conduction, so
+* these are a PMOS alone at a tenth of the gate's area: 1.4 to 1.6 kohm at
+* 100 C, a few ns with Cs.
+.subckt pswitch a b onb vdd
 xp a onb b vdd sg13_hv_pmos w=8u l=0.4u ng=1 m=1
-.ends tgate_top
+.ends pswitch
 
 * non-overlapping phases of the 10 MHz clock, phi1e opening ahead of phi1
 vphi1 phi1_src 0 pulse({vdd} 0 46n 0.3n 0.3n 52.2n 100n)
@@ -88,14 +88,14 @@ ran an_src an 50
 * sampling: Cs between the input and vcm, the vcm side opening first
 xs_ap ap bp phi1 phi1b vdd 0 tgate
 xs_an an bn phi1 phi1b vdd 0 tgate
-xs_tp tp vcm phi1e phi1eb vdd 0 tgate_top
-xs_tn tn vcm phi1e phi1eb vdd 0 tgate_top
+xs_tp tp vcm phi1eb vdd pswitch
+xs_tn tn vcm phi1eb vdd pswitch
 
 * integration: Cs between vcm and the summing node
 xi_bp bp vcm phi2 phi2b vdd 0 tgate
 xi_bn bn vcm phi2 phi2b vdd 0 tgate
-xi_tp tp inn phi2 phi2b vdd 0 tgate_top
-xi_tn tn inp phi2 phi2b vdd 0 tgate_top
+xi_tp tp inn phi2b vdd pswitch
+xi_tn tn inp phi2b vdd pswitch
 
 * reset across Cf
 xr_p inn outp reset resetb vdd 0 tgate
