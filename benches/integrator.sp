@@ -50,7 +50,7 @@ xp a onb b vdd sg13_hv_pmos w=80u l=0.4u ng=8 m=1
 * Cs's top-plate switches put their channel charge on the summing node
 * every period, and the two sides' mismatch of it is integrated. At vcm an
 * NMOS has 1 V of drive at 3.0 V and adds charge more than conduction, so
-* these are a PMOS alone at a tenth of the gate's area: 1.4 to 1.6 kohm at
+* these are a PMOS alone, a tenth of the gate's PMOS: 1.4 to 1.6 kohm at
 * 100 C, a few ns with Cs.
 .subckt pswitch a b onb vdd
 xp a onb b vdd sg13_hv_pmos w=8u l=0.4u ng=1 m=1

@@ -636,6 +636,15 @@ capacitance that the gain-2 stage pays for, so the case stays listed in
 signoff/pending with its figure. The sign-off rows at 3.0 V and 100 C
 (slow transistors with slow HBTs, fast with fast) are met.
 
+With the split loads and the 260 um cascodes (sections below) the range
+bench, which reads its gains from the DC slope with the inputs' common mode
+held against vcm, gives 66.72 dB over +/-0.4 V at that condition on the
+nominal circuit, the inputs 0.1 V above vcm limiting, and 66 dB holds to
++/-0.417 V (``signoff sim signoff/laktrim.toml range --corner
+ss_fast_passives_cold --at vdd=3.0 --at temp=100 --samples 0`` at commit
+83787d5). The case left signoff/pending with that run, and ``make
+crossings`` runs it over 8 mismatch samples.
+
 Gain read high by .ac where the pair heats
 ------------------------------------------
 
@@ -679,7 +688,13 @@ earlier note on slow transistors with fast HBTs found. Over the six draws
 the outputs' common mode at zero output sat up to 11.0 mV from vcm at slow
 process and 9.95 mV at fast process, against 1.0 and 0.5 mV on the nominal
 circuit, so the narrow CMFB error pair's spread takes part of the window.
-The row stands unmet at that corner.
+The row stood unmet at that corner on that circuit. With the split loads,
+the 40 um error pair and the 260 um cascodes (sections below), the same
+bench over six samples read 67.37 to 68.13 dB at fast process, 3.0 V and
+100 C (67.70 dB nominal) and 70.60 to 71.07 dB at slow process (70.85 dB
+nominal), with the outputs' common mode within 4.1 mV of vcm (``signoff
+sim signoff/laktrim.toml range integrator --corner slow_cold,fast_hot --at
+vdd=3.0 --at temp=100 --samples 6`` at commit 36866e5).
 
 Integrator error from the input currents and the switches
 ---------------------------------------------------------
@@ -706,7 +721,28 @@ from 1.09 to 0.66 mV and that of sample 6 from -0.71 to -0.44 mV. The
 switches' charge is common mode only while the two sides match, and with
 the gain-2 stage's switch sizes their mismatch gave 0.28 and 0.44 mV on
 those draws, against the 0.1 mV that the error budget gives the switch
-charge. The row over mismatch samples stands unmet.
+charge. The row over mismatch samples stood unmet on that circuit.
+
+With the split loads (below) the offset current fell about three times,
+and the same six draws a side then gave up to 1.82 mV at fast process,
+3.0 V and 100 C (``signoff sim signoff/laktrim.toml range integrator
+--corner slow_cold,fast_hot --at vdd=3.0 --at temp=100 --samples 6`` at
+commit 36866e5), so the switches were the rest. One-off copies of the worst
+draw's deck (sample 2 at fast process, -1.82 mV) gave -0.022 mV with
+mm_ok=0 on the four top-plate switches alone, and -1.82 mV with it on the
+four bottom-plate switches alone: the top plates' channel charge, which
+reaches the summing node every period, is the error. With top-plate
+gates of a tenth of the area (4 um NMOS, 8 um PMOS) that draw gave
+0.078 mV, and the twelve draws up to 0.35 mV (commit 83787d5). At vcm an
+NMOS has only 1 V of drive at 3.0 V and conducts little, so the top-plate
+switches are now an 8 um PMOS alone, 1.37 kohm at tt and 1.60 kohm at ss,
+100 C, which charges 2 pF in a few ns. The bottom-plate and reset switches
+keep the gain-2 stage's size. The twelve draws then read 0.28 mV at worst
+(0.284 mV at slow process, sample 3; sigma 0.13 mV signed) and the nominal
+circuit 0.009 to 0.021 mV at every corner and at 3.0 V and 100 C (``signoff
+sim signoff/laktrim.toml integrator`` with ``--corner slow_cold,fast_hot
+--at vdd=3.0 --at temp=100 --samples 6`` and ``--corner
+tt,slow_cold,fast_hot,ss_fast_passives_cold --samples 0``, commit a3436fb).
 
 Input current still settling when calibration ends
 --------------------------------------------------
@@ -1072,8 +1108,8 @@ excluded by them.
 Output window at 3.0 V and 100 C by the slope of the DC transfer
 ----------------------------------------------------------------
 
-Until the range bench reads its gains from DC operating points, the window
-was checked with a one-off deck made from the ac bench's run at each
+While the range bench still took its gains from .ac, the window was
+checked with a one-off deck made from the ac bench's run at each
 condition, outside the project. The inputs' common mode is held at 1.9, 2.0
 and 2.1 V against ground (vcm is 2.0 V) through 1 kohm a side. A closed
 differential loop finds the input that puts the differential output at the

@@ -406,3 +406,108 @@ be2a753.
        the overload'). The clock runs to the end of the run at every corner.
      - system bench, rows calibration_cycles, hbt_vce,
        whole_circuit_typical and whole_circuit_corners
+
+Review of the switched-capacitor circuit
+----------------------------------------
+
+The circuit built for the switched-capacitor use was reviewed by reading,
+and its findings were run on a copy of the project with another seed's
+mismatch draws. The cases below are those this work repairs. Each row runs
+at every corner and at 3.0 V and 100 C on slow and fast process, those at
+3.0 V and 100 C over 6 mismatch samples. J3 (the second gain range) and J7
+(the drawn macro's wiring) belong to later work and are not covered here.
+The figures after come from ``signoff sim`` runs of the rows' benches at
+commit 83787d5 unless a case names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J5
+     - With the HBT's self-heating, whose thermal time constant (about
+       5 ns) is shorter than a phase, the .ac gain read above the slope of
+       the DC transfer: 66.44 against 65.33 dB at fast process, 3.0 V and
+       100 C, 0.4 V of differential output with the inputs 0.1 V above, and
+       0.3 to 0.5 dB at zero output.
+     - serious
+     - The range bench reads every gain from DC operating points 5 mV of
+       differential output apart; the ac bench prints the .ac gain and the
+       DC slope and states the lower as dc_gain_db (design notes, 'Gain
+       read high by .ac where the pair heats', with selft = 0 as the
+       evidence).
+     - ac bench, row dc_gain; range bench,
+       rows output_range_gain and output_range_gain_low_supply_hot
+   * - J2
+     - The 10 um CMFB error pair spread the outputs' common mode by 5 to
+       8 mV sigma over mismatch, up to 11 mV off vcm, and the range bench,
+       whose inputs followed the outputs' common mode on the nominal
+       circuit, could not see it; by the DC slope the window at fast
+       process, 3.0 V and 100 C read 65.05 to 65.48 dB over +/-0.4 V.
+     - moderate
+     - The loads are split into a short part on the CMFB line (about 15 %
+       of the current) and a long part on a quiet line, so the CMFB output
+       carries a seventh of its gate capacitance and the 40 um error pair
+       is back with 65 degrees or more of common-mode margin; NMOS
+       cascodes 260 um. The range bench holds the inputs' common mode at
+       vcm - 0.1, vcm and vcm + 0.1 V and prints the outputs' common-mode
+       offset. Over six samples at 3.0 V and 100 C: 67.37 dB at worst at
+       fast process and 70.60 dB at slow (commit 36866e5), outputs within
+       4.1 mV of vcm (design notes, 'Loads split between vcmfb and a quiet
+       line', 'Outputs' common mode spread over mismatch').
+     - range bench, rows output_range_gain and
+       output_range_gain_low_supply_hot
+   * - J1, H3
+     - The two pins' base currents differ by the PMOS loads' current
+       mismatch over beta, which the common-mode cancellation leaves
+       alone: 24 draws at slow process, 3.0 V and 100 C gave -11.8 to
+       +14.4 nA, 0.72 mV a 100 ns period on 2 pF for the worst draw.
+     - serious
+     - The cause was confirmed on the project's own draws with one model
+       group plain at a time (only the hv MOS moved the spread). The long
+       part of each load (382.5 um by 3 um) carries 85 % of its current,
+       which cuts the offset current's sigma about three times: 2.13 nA at
+       slow process, 3.0 V and 100 C over 24 draws (design notes, 'Input
+       offset current from the PMOS loads'). The integrator bench (Cs 2 pF,
+       Cf 4 pF of unit MIM capacitors, the kit's switches) runs the held
+       code for eight periods; its top-plate switches are sized for the
+       switch charge's share of the budget (design notes, 'Integrator
+       error from the input currents and the switches'). 0.021 mV at
+       worst on the nominal circuit and 0.28 mV at worst over six samples
+       at each of slow and fast process, 3.0 V and 100 C (commit
+       a3436fb).
+     - integrator bench, rows integrator_error and
+       integrator_error_low_supply_hot; trim bench prints
+       input_offset_current_na
+   * - J4
+     - The cancellation's mirror charged its gates with the replica's base
+       current, so 1 us after done each pin still drew two to three times
+       its settled current.
+     - minor
+     - Eight replica units and a x5 mirror: the input current settles to
+       1 % within 3.4 us of the supply ramp at every corner and crossing,
+       and 1 us after done each pin lies within 0.01 % of the held state's
+       operating point, run by the same deck (design notes, 'Input current
+       still settling when calibration ends'; commit 8097f8d).
+     - system bench, rows input_current_at_done and
+       input_current_settled_at_done
+   * - J6
+     - One of 24 draws of another seed at ff, 3.0 V, 100 C with fast
+       passives and HBT lost its operating point at a trial code on
+       singular matrices at dummy HBTs' internal nodes, and the search went
+       on to 1.69 mV.
+     - moderate
+     - The dummies of the pair and the trim array had every terminal on
+       vss, where the self-heating model met badly scaled matrices; their
+       collector, base and emitter now go to a bias net (design notes,
+       'Dummy HBTs on vss lost operating points'). The model bench's swing
+       deck, whose operating point from scratch with one side of the pair
+       cut off met the same kind of matrix at fast_hot, walks each side out
+       from balance. The 24 draws of the failing seed run in ``make
+       crossings`` (the crossings record, job draws_ff_hot_low).
+     - trim and drift benches at ff_hot_low in ``make crossings``; model
+       bench, row model_ugb_agreement
