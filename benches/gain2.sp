@@ -1,9 +1,6 @@
 laktrim as a switched-capacitor gain-2 residue stage
 .include $ROOT/cells/laktrim_core.spice
 
-* KLU solver: about a quarter less CPU than sparse, the same figures
-.option klu
-
 * supplies and references
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,9 +1,6 @@
 laktrim as a switched-capacitor integrator with the trim code held
 .include $ROOT/cells/laktrim_core.spice
 
-* KLU solver: about a quarter less CPU than sparse, the same figures
-.option klu
-
 * search state, changed by alter: the code as a number, the half step, cal
 * and the integrator's reset enable as 0 or 1
 vcode code 0 32

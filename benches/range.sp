@@ -1,9 +1,6 @@
 laktrim incremental gain over the output range
 .include $ROOT/cells/laktrim_core.spice
 
-* KLU solver: about a quarter less CPU than sparse, the same figures
-.option klu
-
 * supplies and references
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,9 +1,6 @@
 laktrim start-up from the supply ramp
 .include $ROOT/cells/laktrim_core.spice
 
-* KLU solver: about a quarter less CPU than sparse, the same figures
-.option klu
-
 * vdd first, then vddd, vcm and iref within 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 0.3u 0 1.3u {vddd})

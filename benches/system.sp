@@ -1,9 +1,6 @@
 laktrim whole circuit: power-up, calibration by the logic, closed loop, overload
 .include $ROOT/cells/laktrim.spice
 
-* KLU solver: about a quarter less CPU than sparse, the same figures
-.option klu
-
 * held state after the transient: the deck is reset with held = 1, the
 * logic image becomes a table that holds the outputs read at done + 1 us,
 * and every source takes its dc value. ngspice draws mismatch in the order

@@ -1,8 +1,5 @@
 .include $ROOT/cells/laktrim_core.spice
 
-* KLU solver: about a quarter less CPU than sparse, the same figures
-.option klu
-
 * search state, changed by alter between operating points: the code as a
 * number, the half step and cal as 0 or 1, the loop open
 vcode code 0 32
