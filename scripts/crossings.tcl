@@ -33,6 +33,10 @@ foreach corner {ff_hot_low ss_hot_low} seed {7001 7002} {
     lappend jobs [list range_$corner $crossing_config range \
         --corner $corner --samples 8 --seed $seed]
 }
+# slow transistors with fast passives and HBTs at 3.0 V and 100 C, the
+# window's narrowest condition
+lappend jobs [list range_ss_fast_passives_hot_low $config range \
+    --corner ss_fast_passives_cold --at vdd=3.0 --at temp=100 --samples 8 --seed 7003]
 foreach corner {tt slow_cold fast_hot} seed {3001 3002 3003} {
     lappend jobs [list mismatch_$corner $config trim drift degen transfer \
         --corner $corner --samples 24 --seed $seed]
