@@ -1,6 +1,10 @@
 laktrim start-up from the supply ramp
 .include $ROOT/cells/laktrim_core.spice
 
+* KLU, as in the whole-circuit deck, whose figures it did not change
+* (design notes, 'CI over its CPU budget, and KLU')
+.option klu
+
 * vdd first, then vddd, vcm and iref within 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 0.3u 0 1.3u {vddd})

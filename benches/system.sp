@@ -1,6 +1,11 @@
 laktrim whole circuit: power-up, calibration by the logic, closed loop, overload
 .include $ROOT/cells/laktrim.spice
 
+* KLU: a third less CPU than sparse here with the same figures, and every
+* operating point of its runs converged (design notes, 'CI over its CPU
+* budget, and KLU')
+.option klu
+
 * held state after the transient: the deck is reset with held = 1, the
 * logic image becomes a table that holds the outputs read at done + 1 us,
 * and every source takes its dc value. ngspice draws mismatch in the order

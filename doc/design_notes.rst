@@ -1172,3 +1172,38 @@ before, it converged. With the final cells the cmfb deck converged at 75 of
 77 supplies 1 mV apart around the seven conditions and at every condition's
 own supply, where the cells of commit 522b55c converged at 75 of 77 too
 (one-off copies at commit b53c77f and 522b55c).
+
+CI over its CPU budget, and KLU
+-------------------------------
+
+With the integrator rows, the range bench's six samples a side and the
+cancellation's eight replicas, a whole ``signoff run signoff/laktrim.toml``
+at commit 80c965f spent about 214 minutes in its ngspice runs, measured
+from each run deck's creation to its log's last write on 8 cores with
+signoff's default parallelism, and its spec check took 28.3 minutes of
+wall time: past the 200 CPU minutes and near the 30 minutes on 8 cores
+that CI may take. The whole-circuit runs took 50.6 minutes of it, the trim
+bench 35.1, the transfer stair 32.8 and the integrator 22.0.
+
+ngspice here is built with KLU as well as its default sparse solver. Copies
+of the run decks of that run at tt, started together, gave: the whole
+circuit 293 CPU seconds with KLU against 406 with sparse, with every
+printed figure the same except the input current's distance from its
+settled value in the fourth digit; the integrator 65 against 85 CPU
+seconds, -0.0145677 against -0.014568 mV.
+
+A whole ``signoff run signoff/laktrim.toml`` with KLU set in the decks
+built on the trim bench's setup (trim, drift and its span-end forms, degen,
+transfer, overload) and in the system, integrator, range, gain2 and startup
+decks (commit 4469345) then lost operating points in 18 of 36 trim runs,
+half the drift and transfer runs, 19 of 72 degen runs, and some runs of
+the range, gain2 and integrator decks, each with 'Transient op failed,
+timestep too small' after gmin stepping, among them the integrator at tt,
+whose copy had converged. The seven whole-circuit runs and the six
+start-up runs converged, with every figure equal to the sparse run's to
+five digits or more (the input current's distance from its settled value
+to the third), and each whole-circuit run took about 260 instead of 430
+seconds of wall time on the loaded machine. Those two decks, which begin
+from zero supplies, set KLU (commit COMMIT); every other deck keeps the
+sparse solver, and the ac, cmfb, power, rejection and noise decks never
+had KLU (the kit notes record that KLU breaks .noise).
