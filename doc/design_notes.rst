@@ -1204,6 +1204,6 @@ start-up runs converged, with every figure equal to the sparse run's to
 five digits or more (the input current's distance from its settled value
 to the third), and each whole-circuit run took about 260 instead of 430
 seconds of wall time on the loaded machine. Those two decks, which begin
-from zero supplies, set KLU (commit COMMIT); every other deck keeps the
+from zero supplies, set KLU (commit afb59bc); every other deck keeps the
 sparse solver, and the ac, cmfb, power, rejection and noise decks never
 had KLU (the kit notes record that KLU breaks .noise).
