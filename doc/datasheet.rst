@@ -173,19 +173,25 @@ Switched-capacitor use
 The macro is meant for a switched-capacitor stage clocked at 10 MHz, with
 the summing nodes on its inputs and their common mode restored through the
 sampling capacitors each phase. The figures below are from the benches
-range, gain2, trim and rejection, run with ``signoff sim`` at commit
-be2a753 on the extracted drawn blocks (the gain-2 stage's at commit 9a2d365,
-after the neutralising capacitors grew to 14 fF); the rows that gate them are in the
-results table of Electrical characteristics. "3.0 V, 100 C" marks the slow
-or fast corner run at 3.0 V and 100 C.
+range, gain2, integrator, trim, system and rejection in one whole
+``signoff run signoff/laktrim.toml`` at commit RUNCOMMIT on the extracted
+drawn blocks, unless a figure names another run; the rows that gate them
+are in the results table of Electrical characteristics. "3.0 V, 100 C"
+marks the slow or fast corner run at 3.0 V and 100 C, there over six
+mismatch samples where a row has them. Every gain is the slope of the DC
+transfer: with the HBT's self-heating, whose thermal time constant of
+about 5 ns is shorter than a phase, ngspice's .ac reads 0.3 to 1.1 dB
+higher, so the DC gain of the table is the lower of the .ac gain and the
+slope at the quiescent point.
 
-Output range. The incremental differential gain is measured in a
-unit-gain DC loop with a floating differential source, with the inputs'
-common mode 0.1 V below, at and 0.1 V above the outputs'. The gain holds
-66 dB over +/-0.4 V of differential output at every condition. Hot and at
-3.0 V the low output meets the pair's collectors first, and with the
-inputs 0.1 V above the outputs' common mode the range where the gain holds
-66 dB is:
+Output range. The incremental differential gain is read from DC operating
+points 5 mV of differential output apart, in a unit-gain DC loop with a
+floating differential source, with the inputs' common mode held at
+vcm - 0.1 V, vcm and vcm + 0.1 V, as a sampling phase sets the summing
+nodes. The gain holds 66 dB over +/-0.4 V of differential output at every
+condition. Hot and at 3.0 V the low output meets the pair's collectors
+first, and the inputs 0.1 V above vcm limit; the worst of the three
+common modes is:
 
 .. list-table::
    :header-rows: 1
@@ -197,65 +203,99 @@ inputs 0.1 V above the outputs' common mode the range where the gain holds
      - ss_fast_passives_cold
      - slow, 3.0 V, 100 C
      - fast, 3.0 V, 100 C
-   * - gain at +/-0.4 V, worst (dB)
-     - 76.1
-     - 76.5
-     - 69.4
-     - 72.7
-     - 68.8
-     - 66.5
+   * - gain over +/-0.4 V, worst (dB)
+     - 77.3
+     - 80.1
+     - 69.1
+     - 76.2
+     - 70.6
+     - 67.4
    * - gain at +/-0.5 V, worst (dB)
-     - 75.4
-     - 75.5
-     - 64.6
-     - 71.9
-     - 64.2
-     - 62.0
+     - 75.1
+     - 77.8
+     - 64.5
+     - 75.1
+     - 65.5
+     - 62.5
    * - differential output at 66 dB (V)
-     - beyond 0.8
-     - beyond 0.8
-     - 0.48
-     - 0.80
+     - 0.8 or more
+     - 0.8 or more
      - 0.47
-     - 0.41
+     - 0.8 or more
+     - 0.49
+     - 0.43
 
-With the inputs at or below the outputs' common mode the gain stays above
-66 dB to +/-0.5 V everywhere, so a stage whose summing nodes sit at or below
-vcm has the wider range.
+The sweep ends at +/-0.8 V. With slow transistors and fast passives and
+HBTs at 3.0 V and 100 C, a crossing outside the rows, the gain over
++/-0.4 V is 66.7 dB and 66 dB holds to +/-0.42 V (``signoff sim
+signoff/laktrim.toml range --corner ss_fast_passives_cold --at vdd=3.0
+--at temp=100 --samples 0`` at commit 83787d5). With the summing nodes at
+vcm the gain over +/-0.4 V is 71.2 dB or more at fast process, 3.0 V and
+100 C over the six samples, and 74.3 dB or more at slow (``signoff sim
+signoff/laktrim.toml range --corner slow_cold,fast_hot --at vdd=3.0 --at
+temp=100 --samples 6`` at commit 36866e5), so a stage whose summing nodes
+sit at or below vcm has the wider range.
+
+Outputs' common mode. Over the six mismatch samples at each of slow and
+fast process, 3.0 V and 100 C, the outputs' common mode at zero output lies
+within 4.1 mV of vcm (sigma 1.5 mV), and the nominal circuit within 1.3 mV
+at every condition.
 
 Gain-2 stage. The stage has Cs = 2 pF and Cf = 1 pF a side of equal MIM
 units, the 2 pF load, bottom-plate sampling through kit transmission gates
 and a 45 ns amplification phase, with the summing nodes held at vcm or
 vcm + 0.1 V while sampling. For a 0.5 V differential output step the gain
-at the end of the amplification phase is within 0.9 % of 2 at every
-condition (0.59 % high at tt, 0.66 % low at slow, 3.0 V, 100 C, 0.89 % high
-at ss_fast_passives_cold), and the output is within 0.1 % of its end value
-15 to 26 ns after the phase begins. The error is the pair's base current:
-each output's charge passes 1/beta of itself through the other side's
-summing node, and the neutralising capacitors return it at a beta near
-400, so the residue follows the spread of the HBT's beta over process and
-temperature.
+at the end of the amplification phase is within 0.92 % of 2 at every
+condition (0.61 % high at tt, 0.62 % low at slow, 3.0 V, 100 C, 0.91 %
+high at ss_fast_passives_cold), and the output is within 0.1 % of its end
+value 15 to 26 ns after the phase begins. The error is the pair's base
+current: each output's charge passes 1/beta of itself through the other
+side's summing node, and the neutralising capacitors return it at a beta
+near 400, so the residue follows the spread of the HBT's beta over process
+and temperature.
 
-Input bias current. Each input draws 0.11 uA at tt and 0.25 uA at slow,
+Integrator. A fully differential integrator with Cs = 2 pF and Cf = 4 pF
+a side of unit MIM capacitors, the 2 pF load and the gain-2 stage's
+phases holds the code found by its own search and integrates zero input
+for eight periods. Its input-referred error, the output's change per
+period times Cf / Cs, is 0.013 to 0.021 mV at every corner on the nominal
+circuit, and 0.28 mV at worst over the six mismatch samples at each of
+slow and fast process, 3.0 V and 100 C. Three terms make it: the trimmed
+offset's residue (up to half a trim step), the difference of the two
+input currents over the period, dIb x T / Cs (50 uV per nA at 100 ns and
+2 pF), and the mismatch of the channel charge that Cs's top-plate
+switches leave on the summing nodes each period. The input offset current
+after the search has a sigma of 2.1 nA at slow process, 3.0 V and 100 C
+(24 draws) and 0.5 to 1.4 nA at the corners (8 draws each; trim bench at
+commit d7a6dc9, design notes 'Loads split between vcmfb and a quiet
+line'). The bench's
+top-plate switches are an 8 um hv PMOS alone, a tenth of the gain-2
+stage's gate; with the gain-2 stage's transmission gates there the same
+draws gave up to 1.8 mV, so a user's integrator needs top-plate switches
+as small as its settling allows.
+
+Input bias current. Each input draws 0.11 uA at tt and 0.26 uA at slow,
 3.0 V, 100 C (0.05 to 0.14 uA at the other corners), about 38 % of the
 pair's base current, which the cancellation block returns. The two pins
-differ by the pair's mismatch (a sigma of a few nA), which the cancellation
-leaves as it was. In a switched-capacitor stage the summing nodes have no
-DC path, so each phase the bias current shifts their common mode by about
-Ib x T / Cs: 5 mV at tt and 13 mV at slow, 3.0 V, 100 C over a 100 ns period
-on 2 pF. The stage restores it through Cs each phase. After power-up the
-cancellation settles to 1 % within 2.4 to 3.4 us of the start of the
-supply ramp at every corner and crossing (one-off decks of the core held
-in its calibrated state from power-up, commit 8097f8d), and until then the
-bias current is up to the pair's full base current. One microsecond after
-done each input's current lies within 0.01 % of its settled value at every
-corner (``signoff sim signoff/laktrim.toml system``, commit 8097f8d).
+differ by the PMOS loads' current mismatch over beta (the integrator's
+input offset current above), which the cancellation, a common-mode
+current, leaves as it was. In a switched-capacitor stage the summing nodes
+have no DC path, so each phase the bias current shifts their common mode
+by about Ib x T / Cs: 5 mV at tt and 13 mV at slow, 3.0 V, 100 C over a
+100 ns period on 2 pF. The stage restores it through Cs each phase. After
+power-up the cancellation settles to 1 % within 2.4 to 3.4 us of the start
+of the supply ramp at every corner and crossing (one-off decks of the core
+held in its calibrated state from power-up, commit 8097f8d), and until
+then the bias current is up to the pair's full base current. One
+microsecond after done each input draws its settled current to within
+0.01 % at every corner: the whole-circuit run reads the pins' currents
+then and again at the held state's operating point of the same part.
 
 Rejection. Referred to the input and over eight mismatch samples at each
-condition, the supply rejection at 1 kHz is 94 dB or more (94.4 dB at fast,
-3.0 V, 100 C) and the common-mode rejection 104 dB or more; at 1 MHz both
-are 87 dB or more. A nominal, symmetric circuit has no such path,
-so the figures come from mismatch.
+condition, the supply rejection at 1 kHz is PSRRMIN dB or more and the
+common-mode rejection CMRRMIN dB or more; at 1 MHz both are MHZMIN dB or
+more. A nominal, symmetric circuit has no such path, so the figures come
+from mismatch.
 
 Electrical characteristics
 --------------------------

@@ -115,9 +115,10 @@ signoff/pending empty.
 The ports, the operating conditions (power-up order, undriven inputs while
 done is low, overload) and the calibration sequence are given once, in the
 datasheet, doc/datasheet.rst, sections Ports, Operating conditions and
-Calibration. Its section Switched-capacitor use gives the output range, the
-gain-2 stage's error and settling, the input bias current and the
-rejection figures.
+Calibration. Its section Switched-capacitor use gives the output range,
+the outputs' common mode over mismatch, the gain-2 stage's error and
+settling, the integrator's error, the input bias current with its
+settling after power-up, and the rejection figures.
 
 ## Running it
 
