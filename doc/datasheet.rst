@@ -174,9 +174,10 @@ The macro is meant for a switched-capacitor stage clocked at 10 MHz, with
 the summing nodes on its inputs and their common mode restored through the
 sampling capacitors each phase. The figures below are from the benches
 range, gain2, integrator, trim, system and rejection in one whole
-``signoff run signoff/laktrim.toml`` at commit RUNCOMMIT on the extracted
-drawn blocks, unless a figure names another run; the rows that gate them
-are in the results table of Electrical characteristics. "3.0 V, 100 C"
+``signoff run signoff/laktrim.toml`` at commit 6b1e900 (CI from a clean
+clone) on the extracted drawn blocks, unless a figure names another run;
+the rows that gate them are in the results table of Electrical
+characteristics. "3.0 V, 100 C"
 marks the slow or fast corner run at 3.0 V and 100 C, there over six
 mismatch samples where a row has them. Every gain is the slope of the DC
 transfer: with the HBT's self-heating, whose thermal time constant of
@@ -292,10 +293,10 @@ microsecond after done each input draws its settled current to within
 then and again at the held state's operating point of the same part.
 
 Rejection. Referred to the input and over eight mismatch samples at each
-condition, the supply rejection at 1 kHz is PSRRMIN dB or more and the
-common-mode rejection CMRRMIN dB or more; at 1 MHz both are MHZMIN dB or
-more. A nominal, symmetric circuit has no such path, so the figures come
-from mismatch.
+condition, the supply rejection at 1 kHz is 103.7 dB or more (103.76 dB at
+fast, 3.0 V, 100 C) and the common-mode rejection 103.9 dB or more; at 1
+MHz both are 88.3 dB or more. A nominal, symmetric circuit has no such
+path, so the figures come from mismatch.
 
 Electrical characteristics
 --------------------------
@@ -314,7 +315,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
 
 .. results begin
 
-.. list-table:: Results of commit f99a4e9, CI from a clean clone
+.. list-table:: Results of commit 6b1e900, CI from a clean clone
    :header-rows: 1
 
    * - row
@@ -327,57 +328,57 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - status
    * - dc_gain
      - at least 66 dB
-     - 76.70
-     - 77.50
-     - 73.02
-     - 73.72
+     - 79.93
+     - 81.66
+     - 75.37
+     - 77.21
      - extracted
      - met
    * - unity_gain_bandwidth
      - at least 40 MHz
-     - 126.3
-     - 115.0
-     - 125.4
-     - 166.4
+     - 300.6
+     - 283.5
+     - 287.1
+     - 378.6
      - extracted
      - met
    * - phase_margin
      - at least 55 deg
-     - 72.96
-     - 72.55
-     - 74.31
-     - 70.49
+     - 64.34
+     - 63.43
+     - 66.53
+     - 62.03
      - extracted
      - met
    * - cmfb_phase_margin
      - at least 45 deg
-     - 70.24
-     - 71.99
-     - 67.42
-     - 68.06
+     - 67.21
+     - 68.17
+     - 65.18
+     - 66.37
      - extracted
      - met
    * - offset_calibrated
      - at most 0.5 mV
-     - 0.135
-     - 0.129
-     - 0.186
+     - 0.123
+     - 0.108
+     - 0.154
      - 
      - extracted
      - met
    * - drift_to_cold
      - at most 4 uV/C
-     - 0.65
-     - 0.647
-     - 0.685
+     - 0.558
+     - 0.576
+     - 0.528
      - 
      - extracted
      - met
    * - drift_to_hot
      - at most 4 uV/C
-     - 0.752
-     - 0.721
-     - 0.78
+     - 0.57
+     - 0.587
+     - 0.543
      - 
      - extracted
      - met
@@ -391,7 +392,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - power
      - at most 6.6 mW
-     - 2.81
+     - 3.31
      - 
      - 
      - 
@@ -399,15 +400,15 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - input_noise
      - at most 8 nV/rtHz
-     - 4.38
-     - 4.33
-     - 4.77
-     - 3.91
+     - 3.39
+     - 3.34
+     - 3.73
+     - 3
      - extracted
      - printed (stretch)
    * - offset_sigma_untrimmed
      - at most 2 mV
-     - 0.706
+     - 0.569
      - 
      - 
      - 
@@ -415,15 +416,15 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - printed (stretch)
    * - hbt_vce
      - at most 1.2 V
-     - 0.821
-     - 0.86
-     - 0.743
-     - 0.845
+     - 0.843
+     - 0.87
+     - 0.778
+     - 0.855
      - extracted
      - met
    * - whole_circuit_typical
      - at most 0.5 mV
-     - 0.102
+     - 0.155
      - 
      - 
      - 
@@ -439,18 +440,18 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - startup
      - at most 3 us
-     - 1.45
-     - 1.91
-     - 1.02
-     - 1.17
+     - 1.65
+     - 1.72
+     - 1.47
+     - 1.39
      - extracted
      - met
    * - model_ugb_agreement
      - at most 10 %
-     - 1.92
-     - 2.21
-     - 1.3
-     - 2.51
+     - 0.493
+     - 1.07
+     - 0.191
+     - 0.227
      - model and extracted
      - met
    * - logic_bench
@@ -495,49 +496,49 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - degeneration
      - at least 0.5 V
-     - 0.596
-     - 0.61
-     - 0.578
+     - 0.589
+     - 0.604
+     - 0.571
      - 
      - extracted
      - met
    * - drift_plus_cold
      - at most 4 uV/C
-     - 0.413
-     - 0.35
-     - 0.612
+     - 0.418
+     - 0.352
+     - 0.617
      - 
      - extracted
      - met
    * - drift_plus_hot
      - at most 4 uV/C
-     - 0.53
-     - 0.501
-     - 0.698
+     - 0.533
+     - 0.517
+     - 0.706
      - 
      - extracted
      - met
    * - drift_minus_cold
      - at most 4 uV/C
-     - 0.924
-     - 0.861
-     - 1.12
+     - 0.929
+     - 0.863
+     - 1.13
      - 
      - extracted
      - met
    * - drift_minus_hot
      - at most 4 uV/C
      - 1.05
-     - 1.02
-     - 1.21
+     - 1.03
+     - 1.22
      - 
      - extracted
      - met
    * - startup_low_supply_hot
      - at most 3 us
      - 
-     - 1.63
-     - 1.02
+     - 1.59
+     - 1.37
      - 
      - extracted
      - met
@@ -546,7 +547,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - 
      - 
      - 
-     - 0.572
+     - 0.566
      - extracted
      - met
    * - mirror_margin
@@ -559,15 +560,15 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - trim_span
      - at least 8 mV
-     - 8.41
-     - 8.5
-     - 8.31
+     - 8.3
+     - 8.39
+     - 8.19
      - 
      - extracted
      - met
    * - trim_step_mean
      - 0.25 to 0.28 mV
-     - 0.27
+     - 0.269
      - 0.272
      - 0.266
      - 
@@ -575,25 +576,153 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
      - met
    * - trim_step_max
      - at most 0.32 mV
-     - 0.303
-     - 0.306
-     - 0.299
+     - 0.302
+     - 0.307
+     - 0.302
      - 
      - extracted
      - met
    * - overload_vce
      - at most 1.0 V
-     - 0.849
-     - 0.875
-     - 0.785
+     - 0.89
+     - 0.904
+     - 0.861
      - 
      - extracted
      - met
    * - vbe_reverse
      - at most 1.0 V
-     - 0.849
-     - 0.875
-     - 0.785
+     - 0.881
+     - 0.904
+     - 0.82
+     - 
+     - extracted
+     - met
+   * - output_range_gain
+     - at least 66 dB
+     - 77.28
+     - 80.12
+     - 69.05
+     - 76.18
+     - extracted
+     - met
+   * - output_range_gain_low_supply_hot
+     - at least 66 dB
+     - 
+     - 70.60
+     - 67.37
+     - 
+     - extracted
+     - met
+   * - gain2_error
+     - at most 1 %
+     - 0.608
+     - 0.38
+     - 0.557
+     - 0.914
+     - extracted
+     - met
+   * - gain2_error_low_supply_hot
+     - at most 1 %
+     - 
+     - 0.624
+     - 0.621
+     - 
+     - extracted
+     - met
+   * - gain2_settling
+     - at most 40 ns
+     - 19.95
+     - 20.54
+     - 20.05
+     - 15.31
+     - extracted
+     - met
+   * - gain2_settling_low_supply_hot
+     - at most 40 ns
+     - 
+     - 25.81
+     - 18.86
+     - 
+     - extracted
+     - met
+   * - integrator_error
+     - at most 0.5 mV
+     - 0.0146
+     - 0.0126
+     - 0.0205
+     - 0.0174
+     - extracted
+     - met
+   * - integrator_error_low_supply_hot
+     - at most 0.5 mV
+     - 
+     - 0.284
+     - 0.282
+     - 
+     - extracted
+     - met
+   * - input_bias_current
+     - at most 0.5 uA
+     - 0.108
+     - 0.14
+     - 0.0982
+     - 0.0534
+     - extracted
+     - met
+   * - input_bias_current_low_supply_hot
+     - at most 0.5 uA
+     - 
+     - 0.255
+     - 0.0989
+     - 
+     - extracted
+     - met
+   * - input_current_at_done
+     - at most 0.5 uA
+     - 0.108
+     - 0.14
+     - 0.0982
+     - 0.0534
+     - extracted
+     - met
+   * - input_current_settled_at_done
+     - at most 20 %
+     - 4.48e-03
+     - 8.36e-03
+     - 9.46e-04
+     - 3.94e-03
+     - extracted
+     - met
+   * - psrr
+     - at least 60 dB
+     - 109.0
+     - 109.3
+     - 104.3
+     - 106.1
+     - extracted
+     - met
+   * - psrr_low_supply_hot
+     - at least 60 dB
+     - 
+     - 104.7
+     - 103.8
+     - 
+     - extracted
+     - met
+   * - cmrr
+     - at least 60 dB
+     - 106.9
+     - 106.0
+     - 109.8
+     - 106.7
+     - extracted
+     - met
+   * - cmrr_low_supply_hot
+     - at least 60 dB
+     - 
+     - 103.9
+     - 107.6
      - 
      - extracted
      - met
@@ -626,7 +755,7 @@ never reads the figures that it is compared on.
 
 .. model begin
 
-.. list-table:: Model against transistors, commit f99a4e9, CI from a clean clone
+.. list-table:: Model against transistors, commit 6b1e900, CI from a clean clone
    :header-rows: 1
 
    * - corner
@@ -638,37 +767,37 @@ never reads the figures that it is compared on.
      - model_pm_deg
      - transistor_pm_deg
    * - tt
-     - 128.8
-     - 126.3
-     - 1.92
-     - 76.75
-     - 76.7
-     - 83.73
-     - 72.96
+     - 302.1
+     - 300.6
+     - 0.4931
+     - 80.34
+     - 79.93
+     - 72.72
+     - 64.34
    * - slow_cold
-     - 117.5
-     - 115
-     - 2.209
-     - 77.59
-     - 77.5
-     - 84.25
-     - 72.55
+     - 286.5
+     - 283.5
+     - 1.071
+     - 82.09
+     - 81.66
+     - 72.81
+     - 63.43
    * - fast_hot
-     - 127
-     - 125.4
-     - 1.302
-     - 73
-     - 73.02
-     - 83.22
-     - 74.31
+     - 286.5
+     - 287.1
+     - 0.1907
+     - 75.67
+     - 75.37
+     - 73.23
+     - 66.53
    * - ss_fast_passives_cold
-     - 170.5
-     - 166.4
-     - 2.507
-     - 73.93
-     - 73.72
-     - 82.32
-     - 70.49
+     - 379.5
+     - 378.6
+     - 0.2269
+     - 77.66
+     - 77.21
+     - 70.74
+     - 62.02
 
 .. model end
 
@@ -706,19 +835,31 @@ bench from 27 C, with the code found at 27 C and held.
 Start-up of the output common mode from the supply ramp, with the logic in
 reset: the inputs held at vcm and the outputs shorted.
 
+.. image:: range.png
+
+Incremental differential gain over the output range, read from the slope of
+the DC transfer with the inputs' common mode 0.1 V above vcm; at 3.0 V and
+100 C the first mismatch sample of each row.
+
+.. image:: gain2.png
+
+Differential output of the gain-2 stage through its amplification phase
+for a 0.5 V step, summing nodes at vcm.
+
 Layout
 ------
 
 .. image:: input_pair.png
 
 The input pair, 80.80 x 74.66 um (scripts/layout_png.tcl on the layout of
-commit be2a753, whose base resistors are twice as wide as before). Its 64 units sit in an 8 x 8 common
-centroid inside a ring of shorted dummies, with R_D on the axis of symmetry
-and the trim taps on R_D's own terminals.
+commit 59705cb). Its 64 units sit in an 8 x 8 common centroid inside a
+ring of dummies, each with collector, base and emitter shorted on the tail
+node ce, with R_D on the axis of symmetry and the trim taps on R_D's own
+terminals.
 
 .. image:: trim_array.png
 
 The trim array, 127.30 x 344.99 um (scripts/layout_png.tcl on the layout of
-commit b474c2d, unchanged since). Its rsil units lie in one field of
-equal strips, each bit's units spread symmetrically about the centre of the
-field.
+commit 59705cb, whose dummy HBTs are shorted on the bias nets vb and vbw).
+Its rsil units lie in one field of equal strips, each bit's units spread
+symmetrically about the centre of the field.

@@ -5,8 +5,9 @@ Draws the datasheet's curves with gnuplot from the runs of one signoff run
 tt, slow_cold and fast_hot (ac.dat of the ac bench), the trim transfer curve
 (transfer.dat), start-up (startup.dat), the offset of every trim sample
 before and after the search, the drift of every drift sample from 27 C,
-the gain over the output range (range.dat) and the gain-2 stage's step
-(gain2.dat), the last two also at 3.0 V and 100 C.
+the gain over the output range (range.dat, at 3.0 V and 100 C the first
+mismatch sample of each row) and the gain-2 stage's step (gain2.dat), the
+last two also at 3.0 V and 100 C.
 RUN_NAME (for example the commit) is written under each plot.}
 
 if {[llength $argv] != 3} {
@@ -164,14 +165,15 @@ proc condition_curves {bench file runs using style} {
     set plots {}
     foreach run $runs {
         set data [need [file join $spec $bench $run $file]]
-        set title [string map {_temp_100.0_vdd_3.0 {, 3.0 V, 100 C}} $run]
+        set title [string map {_temp_100_vdd_3.0_sample_ {, 3.0 V, 100 C, sample } _temp_100_vdd_3.0 {, 3.0 V, 100 C}} $run]
         lappend plots "'$data' using $using with $style title '$title'"
     }
     return [join $plots ,]
 }
 
-# gain over the output range, inputs' common mode 0.1 V above vcm
-set plots [condition_curves range range.dat {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0 fast_hot_temp_100.0_vdd_3.0} 1:4 lines]
+# gain over the output range, inputs' common mode 0.1 V above vcm; the rows
+# at 3.0 V and 100 C run mismatch samples only, so their first sample
+set plots [condition_curves range range.dat {tt slow_cold fast_hot slow_cold_temp_100_vdd_3.0_sample_1 fast_hot_temp_100_vdd_3.0_sample_1} 1:4 lines]
 gnuplot "$style
 set output '[file join $out range.png]'
 set xlabel 'differential output (V)'
@@ -182,7 +184,7 @@ plot $plots, 66 with lines dashtype 2 lc rgb 'gray40' title '66 dB'
 "
 
 # gain-2 stage step, summing nodes at vcm
-set plots [condition_curves gain2 gain2.dat {tt slow_cold fast_hot slow_cold_temp_100.0_vdd_3.0} {((\$1-150e-9)*1e9):(\$2)} lines]
+set plots [condition_curves gain2 gain2.dat {tt slow_cold fast_hot slow_cold_temp_100_vdd_3.0} {(($1-150e-9)*1e9):($2)} lines]
 gnuplot "$style
 set output '[file join $out gain2.png]'
 set xlabel 'time from the start of the amplification phase (ns)'

@@ -64,51 +64,69 @@ flow_route_violations are the project's own.
 
 <!-- results begin -->
 
-Results of commit f99a4e9, CI from a clean clone. Each cell is the worst value at that corner.
+Results of commit 6b1e900, CI from a clean clone. Each cell is the worst value at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | ss_fast_passives_cold | source | status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 66 dB | 76.70 | 77.50 | 73.02 | 73.72 | extracted | met |
-| unity_gain_bandwidth | at least 40 MHz | 126.3 | 115.0 | 125.4 | 166.4 | extracted | met |
-| phase_margin | at least 55 deg | 72.96 | 72.55 | 74.31 | 70.49 | extracted | met |
-| cmfb_phase_margin | at least 45 deg | 70.24 | 71.99 | 67.42 | 68.06 | extracted | met |
-| offset_calibrated | at most 0.5 mV | 0.135 | 0.129 | 0.186 |  | extracted | met |
-| drift_to_cold | at most 4 uV/C | 0.65 | 0.647 | 0.685 |  | extracted | met |
-| drift_to_hot | at most 4 uV/C | 0.752 | 0.721 | 0.78 |  | extracted | met |
+| dc_gain | at least 66 dB | 79.93 | 81.66 | 75.37 | 77.21 | extracted | met |
+| unity_gain_bandwidth | at least 40 MHz | 300.6 | 283.5 | 287.1 | 378.6 | extracted | met |
+| phase_margin | at least 55 deg | 64.34 | 63.43 | 66.53 | 62.03 | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 67.21 | 68.17 | 65.18 | 66.37 | extracted | met |
+| offset_calibrated | at most 0.5 mV | 0.123 | 0.108 | 0.154 |  | extracted | met |
+| drift_to_cold | at most 4 uV/C | 0.558 | 0.576 | 0.528 |  | extracted | met |
+| drift_to_hot | at most 4 uV/C | 0.57 | 0.587 | 0.543 |  | extracted | met |
 | calibration_cycles | at most 64 cycles | 51 | 51 | 51 | 51 | extracted | met |
-| power | at most 6.6 mW | 2.81 |  |  |  | extracted | met |
-| input_noise | at most 8 nV/rtHz | 4.38 | 4.33 | 4.77 | 3.91 | extracted | printed (stretch) |
-| offset_sigma_untrimmed | at most 2 mV | 0.706 |  |  |  | extracted | printed (stretch) |
-| hbt_vce | at most 1.2 V | 0.821 | 0.86 | 0.743 | 0.845 | extracted | met |
-| whole_circuit_typical | at most 0.5 mV | 0.102 |  |  |  | extracted | met |
+| power | at most 6.6 mW | 3.31 |  |  |  | extracted | met |
+| input_noise | at most 8 nV/rtHz | 3.39 | 3.34 | 3.73 | 3 | extracted | printed (stretch) |
+| offset_sigma_untrimmed | at most 2 mV | 0.569 |  |  |  | extracted | printed (stretch) |
+| hbt_vce | at most 1.2 V | 0.843 | 0.87 | 0.778 | 0.855 | extracted | met |
+| whole_circuit_typical | at most 0.5 mV | 0.155 |  |  |  | extracted | met |
 | whole_circuit_corners | at most 0.5 mV | 0.0154 | 0.0139 | 0.0207 | 0.0183 | extracted | met |
-| startup | at most 3 us | 1.45 | 1.91 | 1.02 | 1.17 | extracted | met |
-| model_ugb_agreement | at most 10 % | 1.92 | 2.21 | 1.3 | 2.51 | model and extracted | met |
+| startup | at most 3 us | 1.65 | 1.72 | 1.47 | 1.39 | extracted | met |
+| model_ugb_agreement | at most 10 % | 0.493 | 1.07 | 0.191 | 0.227 | model and extracted | met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL | met |
 | flow_setup_slack | at least 0 ns | 79.19 |  |  |  | routed logic | met |
 | flow_hold_slack | at least 0 ns | 0.123 |  |  |  | routed logic | met |
 | flow_route_violations | at most 0 | 0 |  |  |  | routed logic | met |
-| degeneration | at least 0.5 V | 0.596 | 0.61 | 0.578 |  | extracted | met |
-| drift_plus_cold | at most 4 uV/C | 0.413 | 0.35 | 0.612 |  | extracted | met |
-| drift_plus_hot | at most 4 uV/C | 0.53 | 0.501 | 0.698 |  | extracted | met |
-| drift_minus_cold | at most 4 uV/C | 0.924 | 0.861 | 1.12 |  | extracted | met |
-| drift_minus_hot | at most 4 uV/C | 1.05 | 1.02 | 1.21 |  | extracted | met |
-| startup_low_supply_hot | at most 3 us |  | 1.63 | 1.02 |  | extracted | met |
-| degeneration_crossing | at least 0.55 V |  |  |  | 0.572 | extracted | met |
+| degeneration | at least 0.5 V | 0.589 | 0.604 | 0.571 |  | extracted | met |
+| drift_plus_cold | at most 4 uV/C | 0.418 | 0.352 | 0.617 |  | extracted | met |
+| drift_plus_hot | at most 4 uV/C | 0.533 | 0.517 | 0.706 |  | extracted | met |
+| drift_minus_cold | at most 4 uV/C | 0.929 | 0.863 | 1.13 |  | extracted | met |
+| drift_minus_hot | at most 4 uV/C | 1.05 | 1.03 | 1.22 |  | extracted | met |
+| startup_low_supply_hot | at most 3 us |  | 1.59 | 1.37 |  | extracted | met |
+| degeneration_crossing | at least 0.55 V |  |  |  | 0.566 | extracted | met |
 | mirror_margin | at least 0.3 V | 0.48 | 0.395 | 0.564 |  | extracted | met |
-| trim_span | at least 8 mV | 8.41 | 8.5 | 8.31 |  | extracted | met |
-| trim_step_mean | 0.25 to 0.28 mV | 0.27 | 0.272 | 0.266 |  | extracted | met |
-| trim_step_max | at most 0.32 mV | 0.303 | 0.306 | 0.299 |  | extracted | met |
-| overload_vce | at most 1.0 V | 0.849 | 0.875 | 0.785 |  | extracted | met |
-| vbe_reverse | at most 1.0 V | 0.849 | 0.875 | 0.785 |  | extracted | met |
+| trim_span | at least 8 mV | 8.3 | 8.39 | 8.19 |  | extracted | met |
+| trim_step_mean | 0.25 to 0.28 mV | 0.269 | 0.272 | 0.266 |  | extracted | met |
+| trim_step_max | at most 0.32 mV | 0.302 | 0.307 | 0.302 |  | extracted | met |
+| overload_vce | at most 1.0 V | 0.89 | 0.904 | 0.861 |  | extracted | met |
+| vbe_reverse | at most 1.0 V | 0.881 | 0.904 | 0.82 |  | extracted | met |
+| output_range_gain | at least 66 dB | 77.28 | 80.12 | 69.05 | 76.18 | extracted | met |
+| output_range_gain_low_supply_hot | at least 66 dB |  | 70.60 | 67.37 |  | extracted | met |
+| gain2_error | at most 1 % | 0.608 | 0.38 | 0.557 | 0.914 | extracted | met |
+| gain2_error_low_supply_hot | at most 1 % |  | 0.624 | 0.621 |  | extracted | met |
+| gain2_settling | at most 40 ns | 19.95 | 20.54 | 20.05 | 15.31 | extracted | met |
+| gain2_settling_low_supply_hot | at most 40 ns |  | 25.81 | 18.86 |  | extracted | met |
+| integrator_error | at most 0.5 mV | 0.0146 | 0.0126 | 0.0205 | 0.0174 | extracted | met |
+| integrator_error_low_supply_hot | at most 0.5 mV |  | 0.284 | 0.282 |  | extracted | met |
+| input_bias_current | at most 0.5 uA | 0.108 | 0.14 | 0.0982 | 0.0534 | extracted | met |
+| input_bias_current_low_supply_hot | at most 0.5 uA |  | 0.255 | 0.0989 |  | extracted | met |
+| input_current_at_done | at most 0.5 uA | 0.108 | 0.14 | 0.0982 | 0.0534 | extracted | met |
+| input_current_settled_at_done | at most 20 % | 4.48e-03 | 8.36e-03 | 9.46e-04 | 3.94e-03 | extracted | met |
+| psrr | at least 60 dB | 109.0 | 109.3 | 104.3 | 106.1 | extracted | met |
+| psrr_low_supply_hot | at least 60 dB |  | 104.7 | 103.8 |  | extracted | met |
+| cmrr | at least 60 dB | 106.9 | 106.0 | 109.8 | 106.7 | extracted | met |
+| cmrr_low_supply_hot | at least 60 dB |  | 103.9 | 107.6 |  | extracted | met |
 
 <!-- results end -->
 
-That run (`.ci/run` from a clean clone with an empty HOME, 24 minutes on 8
-cores) ended SIGNOFF PASS on all three configurations, with 6276 tests of
-the project's own code passed and every planted fault caught, and
-signoff/pending empty.
+That run (`.ci/run` from a clean clone with an empty HOME, 22.3 minutes
+and 169 CPU minutes on 8 cores, by /usr/bin/time) ended SIGNOFF PASS on all
+three configurations, with 6276 tests of the project's own code passed and
+every planted fault caught. signoff/pending then held one row, the output
+range at slow transistors with fast passives and HBTs at 3.0 V and 100 C,
+a crossing that CI does not run.
 
 ## Ports and operating conditions
 
