@@ -413,11 +413,12 @@ Review of the switched-capacitor circuit
 The circuit built for the switched-capacitor use was reviewed by reading,
 and its findings were run on a copy of the project with another seed's
 mismatch draws. The cases below are those this work repairs. Each row runs
-at every corner and at 3.0 V and 100 C on slow and fast process, those at
-3.0 V and 100 C over 6 mismatch samples. J3 (the second gain range) and J7
+at every corner and at 3.0 V and 100 C on slow and fast process, the range
+and integrator rows there over 6 mismatch samples. J3 (the second gain range) and J7
 (the drawn macro's wiring) belong to later work and are not covered here.
-The figures after come from ``signoff sim`` runs of the rows' benches at
-commit 83787d5 unless a case names another.
+Each figure after names its run's commit; those figures that CI also
+makes (the rows' nominal and sampled runs) read the same in CI from a clean
+clone at commit 6b1e900.
 
 .. list-table::
    :header-rows: 1
@@ -471,8 +472,8 @@ commit 83787d5 unless a case names another.
        group plain at a time (only the hv MOS moved the spread). The long
        part of each load (382.5 um by 3 um) carries 85 % of its current,
        which cuts the offset current's sigma about three times: 2.13 nA at
-       slow process, 3.0 V and 100 C over 24 draws (design notes, 'Input
-       offset current from the PMOS loads'). The integrator bench (Cs 2 pF,
+       slow process, 3.0 V and 100 C over 24 draws (commit d7a6dc9; design
+       notes, 'Input offset current from the PMOS loads'). The integrator bench (Cs 2 pF,
        Cf 4 pF of unit MIM capacitors, the kit's switches) runs the held
        code for eight periods; its top-plate switches are sized for the
        switch charge's share of the budget (design notes, 'Integrator
