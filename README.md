@@ -177,8 +177,11 @@ seconds of the whole command, which includes signoff extracting the drawn
 blocks; one ngspice thread a run). The rows marked ef84b0a were timed at
 that commit, two to four commands at a time on an otherwise idle machine;
 those marked 1c5febe at that commit, one or two commands at a time on a
-machine that other runs kept about half busy; the others at commit
-6c4e733, before the amplifier's changes for the switched-capacitor use.
+machine that other runs kept about half busy; those marked 6b1e900 at that
+commit, two commands at a time while six other cores ran `make crossings`
+(the system and startup decks use the KLU solver from that commit on); the
+others at commit 6c4e733, before the amplifier's changes for the
+switched-capacitor use.
 Rows with mismatch samples are left out by `--samples 0`, so the range
 and integrator benches run once, at the corner.
 
@@ -188,18 +191,18 @@ and integrator benches run once, at the corner.
 | cmfb | laktrim | 5.6 | ef84b0a | .ac of the common-mode loop broken at the CMFB output |
 | noise | laktrim | 9.5 | 6c4e733 | .noise at 1 MHz |
 | power | laktrim | 13.7 | 6c4e733 | 3 us transient in the held state |
-| startup | laktrim | 58.2 | ef84b0a | supply ramp in reset and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
-| trim | laktrim | 43.5 | ef84b0a | search on the transistors with ideal decisions, closed-loop offset and input currents, at the corner and at 3.0 V and 100 C (two runs) |
+| startup | laktrim | 44.8 | 6b1e900 | supply ramp in reset and settling of bias and common mode, at the corner and at 3.0 V and 100 C (two runs) |
+| trim | laktrim | 55.0 | 6b1e900 | search on the transistors with ideal decisions, closed-loop offset and input currents, at the corner and at 3.0 V and 100 C (two runs) |
 | drift | laktrim | 26.8 | ef84b0a | search at 27 C, offset at 0 and 100 C with the code held |
 | drift_plus, drift_minus | laktrim | 33.8, 33.5 | 6c4e733 | the same with the pair unbalanced by eight unit areas either way |
 | transfer | laktrim | 124.2 | ef84b0a | closed-loop offset at all 64 codes (transient, 100 ns a code), spans at 0 and 100 C |
 | degen | laktrim | 9.8 | 6c4e733 | operating point of every trim source, mirror margins at 3.0 V and 100 C |
 | overload | laktrim | 57.2 | 6c4e733 | 11.5 us transient of differential and common-mode input overload |
-| system | laktrim | 326.8 | ef84b0a | whole circuit with the logic through d_cosim, its clock running throughout: power-up, calibration, closed-loop offset, overload |
+| system | laktrim | 239.4 | 6b1e900 | whole circuit with the logic through d_cosim, its clock running throughout: power-up, calibration, closed-loop offset, overload, input currents 1 us after done; then the held state's operating point |
 | range | laktrim | 21.8 | 1c5febe | three DC sweeps of 321 points: gain from the slope of the DC transfer over the output range, inputs' common mode 0.1 V below, at and 0.1 V above vcm |
 | gain2 | laktrim | 95.4 | ef84b0a | gain-2 switched-capacitor stage, two 400 ns transients (summing nodes at vcm and 0.1 V above), at the corner and at 3.0 V and 100 C (two runs) |
 | rejection | laktrim | 8.6 | ef84b0a | three .ac runs at 1 kHz and 1 MHz: differential, supply and common-mode inputs, at the corner and at 3.0 V and 100 C (two runs) |
-| integrator | laktrim | 68.4 | 1c5febe | trim search, then a 950 ns transient of the switched-capacitor integrator: one period in reset and eight held at zero input |
+| integrator | laktrim | 60.8 | 6b1e900 | trim search, then a 950 ns transient of the switched-capacitor integrator: one period in reset and eight held at zero input |
 | pair | input_pair | 24.0 | 6c4e733 | the drawn pair in the core, each input stepped across the supply in 10 ns |
 | array | trim_array | 3.5 | 6c4e733 | operating point of the drawn array alone, fed by the bias block |
 | model | laktrim | 82 | 1ed3be4 | block decks for the model's parameters, the model's response in Icarus, the transistors' ac deck |
