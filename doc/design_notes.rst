@@ -642,8 +642,10 @@ held against vcm, gives 66.72 dB over +/-0.4 V at that condition on the
 nominal circuit, the inputs 0.1 V above vcm limiting, and 66 dB holds to
 +/-0.417 V (``signoff sim signoff/laktrim.toml range --corner
 ss_fast_passives_cold --at vdd=3.0 --at temp=100 --samples 0`` at commit
-83787d5). The case left signoff/pending with that run, and ``make
-crossings`` runs it over 8 mismatch samples.
+83787d5). ``make crossings`` runs it over 8 mismatch samples (job
+range_ss_fast_passives_hot_low, seed 7003, commit e02ac4b): 65.99 to
+67.03 dB, so one draw misses by 0.01 dB and the case stays listed in
+signoff/pending with that figure.
 
 Gain read high by .ac where the pair heats
 ------------------------------------------
@@ -1207,3 +1209,31 @@ seconds of wall time on the loaded machine. Those two decks, which begin
 from zero supplies, set KLU (commit afb59bc); every other deck keeps the
 sparse solver, and the ac, cmfb, power, rejection and noise decks never
 had KLU (the kit notes record that KLU breaks .noise).
+
+Overload bench stopped at ss_hot_low
+------------------------------------
+
+In ``make crossings`` at commit e02ac4b the overload bench at slow process,
+3.0 V and 100 C with slow passives and HBT (job loops_ss_hot_low) stopped at
+9.504 us, 4 ns into the step that takes both inputs from vss to vdd in
+10 ns, with the time step at 2.5e-21 s and the trouble at pair unit x4. The
+same deck had run through there at commit 0ecfacb, and it ran through at
+every CI corner at commit 6b1e900, so the circuit's later changes moved the
+solver's path, not its physics. Three attempts, each run with ``signoff sim``
+of the overload bench at tt, slow_cold and fast_hot and at the crossings
+ss_hot_low, ff_hot_low, ff_slow_passives_hot and ss_fast_passives_cold:
+
+- trapezoidal integration alone: ss_hot_low ran through, but ff_hot_low
+  stopped the same way at 9.504 us;
+- the two input sweeps as piecewise-linear functions of time in behavioural
+  sources, whose corners are not breakpoints, with gear: every crossing ran
+  through, but fast_hot stopped at 8.999 us at the bias block's QCB;
+- both together: all seven ran through (commit 1284a98).
+
+The deck now uses both, as the whole-circuit deck does for its clock (the
+note 'Whole-circuit clock through the overload'). The rows read as before
+to within 0.2 mV: overload_vce 0.8902, 0.9045 and 0.8614 V at tt,
+slow_cold and fast_hot, and 0.828, 0.812, 0.895 and 0.885 V at the four
+crossings. The peak pin current at fast_hot reads 6.08 mA against 5.62 mA
+before, since the edges are no longer resolved at fixed breakpoints; it is
+printed, not gated.
