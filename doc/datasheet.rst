@@ -132,7 +132,7 @@ The inputs may go anywhere from vss to vdd in overload. Each input has a
 225 ohm rppd resistor in series, with a diode clamp between the two bases
 and a clamp from each emitter to its own base behind it, so a full-range
 overload draws up to about 6 mA into one pin and out of the other at
-3.6 V (5.75 mA in the overload bench at fast_hot, commit be2a753). No HBT
+3.6 V (6.08 mA in the overload bench at fast_hot, commit 1284a98). No HBT
 exceeds 1.0 V collector to emitter in such an overload (row overload_vce).
 
 Note that the gates of the hv devices see up to 3.6 V at the top of the
