@@ -746,6 +746,14 @@ sim signoff/laktrim.toml integrator`` with ``--corner slow_cold,fast_hot
 --at vdd=3.0 --at temp=100 --samples 6`` and ``--corner
 tt,slow_cold,fast_hot,ss_fast_passives_cold --samples 0``, commit a3436fb).
 
+``make crossings`` at commit e02ac4b ran 24 draws at each of the five
+crossings (jobs integrator_*, seeds 6001 to 6005). Every draw met the row:
+the error spans -0.37 to +0.39 mV at slow_cold, -0.36 to +0.34 mV at
+ff_hot_low, -0.24 to +0.49 mV at ss_hot_low, -0.25 to +0.29 mV at
+ss_fast_passives_cold and -0.34 to +0.31 mV at ff_slow_passives_hot, with
+a sigma of 0.14 to 0.18 mV. Three sigma is 0.54 mV at ss_hot_low, so about
+one draw in a hundred there can exceed the row's limit.
+
 Input current still settling when calibration ends
 --------------------------------------------------
 
