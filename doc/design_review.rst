@@ -480,7 +480,8 @@ clone at commit 6b1e900.
        error from the input currents and the switches'). 0.021 mV at
        worst on the nominal circuit and 0.28 mV at worst over six samples
        at each of slow and fast process, 3.0 V and 100 C (commit
-       a3436fb).
+       a3436fb); 0.49 mV at worst over 24 draws at each of the five
+       crossings (``make crossings`` at commit e02ac4b).
      - integrator bench, rows integrator_error and
        integrator_error_low_supply_hot; trim bench prints
        input_offset_current_na
