@@ -1245,3 +1245,17 @@ slow_cold and fast_hot, and 0.828, 0.812, 0.895 and 0.885 V at the four
 crossings. The peak pin current at fast_hot reads 6.08 mA against 5.62 mA
 before, since the edges are no longer resolved at fixed breakpoints; it is
 printed, not gated.
+
+Void runs in the crossings at commit e02ac4b
+--------------------------------------------
+
+``make crossings`` at commit e02ac4b recorded runs with no result, each an
+operating point lost with 'Transient op failed, timestep too small': the
+trim and drift benches on 1 of 24 draws at tt (seed 3001) and on 2 of 24
+trim and 1 of 24 drift draws of seed 17 at ff_hot_low, and the whole-circuit
+deck, which uses KLU since commit afb59bc, at ff_hot_low on the nominal
+circuit and on 2 of 3 draws at ss_hot_low. The whole-circuit runs at those
+crossings had run through with the sparse solver at commit 0ecfacb, so KLU,
+chosen on the seven CI runs alone, is the first suspect there. Both stand
+in signoff/pending, unresolved. The overload bench's stop at ss_hot_low in
+the same record is mended by commit 1284a98 (previous section).
