@@ -510,6 +510,9 @@ clone at commit 6b1e900.
        deck, whose operating point from scratch with one side of the pair
        cut off met the same kind of matrix at fast_hot, walks each side out
        from balance. The 24 draws of the failing seed run in ``make
-       crossings`` (the crossings record, job draws_ff_hot_low).
+       crossings`` (the crossings record, job draws_ff_hot_low). At commit
+       e02ac4b 2 of 24 trim draws and 1 drift draw of that seed, and 1 of
+       24 draws at tt, still lost their operating point, so the case is
+       open and stands in signoff/pending.
      - trim and drift benches at ff_hot_low in ``make crossings``; model
        bench, row model_ugb_agreement

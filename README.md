@@ -126,7 +126,10 @@ and 169 CPU minutes on 8 cores, by /usr/bin/time) ended SIGNOFF PASS on all
 three configurations, with 6276 tests of the project's own code passed and
 every planted fault caught. signoff/pending then held one row, the output
 range at slow transistors with fast passives and HBTs at 3.0 V and 100 C,
-a crossing that CI does not run.
+a crossing that CI does not run. CI at commit f7ca5e1, which changed the
+overload deck, also ended SIGNOFF PASS on all three configurations (run
+beside `make crossings`, so its time is not comparable). signoff/pending
+now also lists the void runs of the crossings record.
 
 ## Ports and operating conditions
 
