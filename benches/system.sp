@@ -1,9 +1,9 @@
 laktrim whole circuit: power-up, calibration by the logic, closed loop, overload
 .include $ROOT/cells/laktrim.spice
 
-* KLU: a third less CPU than sparse here with the same figures, and every
-* operating point of its runs converged (design notes, 'CI over its CPU
-* budget, and KLU')
+* KLU: a third less CPU than sparse with the same figures at the CI
+* corners, but it lost operating points at two crossings (design notes,
+* 'Void runs in the crossings at commit e02ac4b')
 .option klu
 
 * held state after the transient: the deck is reset with held = 1, the
