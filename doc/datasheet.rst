@@ -315,7 +315,7 @@ the real-number model with that netlist, "RTL" is the logic in Icarus, and
 
 .. results begin
 
-.. list-table:: Results of commit 6b1e900, CI from a clean clone
+.. list-table:: Results of commit f7ca5e1, CI from a clean clone
    :header-rows: 1
 
    * - row
@@ -755,7 +755,7 @@ never reads the figures that it is compared on.
 
 .. model begin
 
-.. list-table:: Model against transistors, commit 6b1e900, CI from a clean clone
+.. list-table:: Model against transistors, commit f7ca5e1, CI from a clean clone
    :header-rows: 1
 
    * - corner

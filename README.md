@@ -64,7 +64,7 @@ flow_route_violations are the project's own.
 
 <!-- results begin -->
 
-Results of commit 6b1e900, CI from a clean clone. Each cell is the worst value at that corner.
+Results of commit f7ca5e1, CI from a clean clone. Each cell is the worst value at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | ss_fast_passives_cold | source | status |
 |---|---|---|---|---|---|---|---|
@@ -121,15 +121,14 @@ Results of commit 6b1e900, CI from a clean clone. Each cell is the worst value a
 
 <!-- results end -->
 
-That run (`.ci/run` from a clean clone with an empty HOME, 22.3 minutes
-and 169 CPU minutes on 8 cores, by /usr/bin/time) ended SIGNOFF PASS on all
+That run (`.ci/run` from a clean clone with an empty HOME, beside `make
+crossings`, so its 75 minutes are not comparable) ended SIGNOFF PASS on all
 three configurations, with 6276 tests of the project's own code passed and
-every planted fault caught. signoff/pending then held one row, the output
-range at slow transistors with fast passives and HBTs at 3.0 V and 100 C,
-a crossing that CI does not run. CI at commit f7ca5e1, which changed the
-overload deck, also ended SIGNOFF PASS on all three configurations (run
-beside `make crossings`, so its time is not comparable). signoff/pending
-now also lists the void runs of the crossings record.
+every planted fault caught. The CI of commit 6b1e900, the same circuit
+before the overload deck's change, took 22.3 minutes and 169 CPU minutes
+on 8 cores on an idle machine (by /usr/bin/time). signoff/pending lists the
+output range at slow transistors with fast passives and HBTs at 3.0 V and
+100 C and the void runs of the crossings record, none of which CI runs.
 
 ## Ports and operating conditions
 
