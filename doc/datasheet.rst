@@ -311,7 +311,11 @@ figure comes from: "extracted" is the transistor-level macro with the drawn
 input pair and trim array extracted (capacitance only) and every other block
 as its schematic with estimated wire loads, "model and extracted" compares
 the real-number model with that netlist, "RTL" is the logic in Icarus, and
-"routed logic" is the logic after the OpenROAD flow.
+"routed logic" is the logic after the OpenROAD flow. The trim rows
+(trim_span, trim_step_mean, trim_step_max) are read at 27 C, and the
+degeneration row at 0 and 100 C, each with that corner's process, supply and
+passives; the trim step and span scale with absolute temperature. The
+mirror_margin row is read at 3.0 V and 100 C on each corner's process.
 
 .. results begin
 

@@ -60,7 +60,11 @@ ss_fast_passives_cold is slow transistors with fast passives at 3.0 V and
 0 C. "extracted" means the transistor-level macro with the drawn input pair
 and trim array extracted (capacitance only) and every other block as its
 schematic with estimated wire loads between the blocks. The rows after
-flow_route_violations are the project's own.
+flow_route_violations are the project's own. The trim rows (trim_span,
+trim_step_mean, trim_step_max) are read at 27 C, and the degeneration row at
+0 and 100 C, each with that corner's process, supply and passives; the trim
+step and span scale with absolute temperature. The mirror_margin row is read
+at 3.0 V and 100 C on each corner's process.
 
 <!-- results begin -->
 
